@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF = signoff/sram11t.toml
+
+# A Tcl error leaves Magic at its prompt, which then reads end of file and
+# exits 0, so the log and the written GDS decide.
+define magic_cell
+	@rm -f build/gds/$(1).gds
+	@echo "magic cells/$(1).tcl"
+	@$(MAGIC) cells/$(1).tcl </dev/null >build/$(1).log 2>&1; \
+	if grep -q 'Error' build/$(1).log || ! test -s build/gds/$(1).gds; then \
+		tail -20 build/$(1).log; echo "$(1): layout script failed"; exit 1; fi
+	@grep -h '^$(1):' build/$(1).log
+endef
+
+SIZES = sizing/sram11t.sizes
+NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice
+LAYOUT_LIB = cells/layout.tcl $(SIZES)
+GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds
+
+.PHONY: all netlists layouts sizing test clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZES) sizing/size_cell.tcl
+	tclsh sizing/size_cell.tcl -netlist
+
+layouts: $(GDS)
+
+build/gds/sram11t_cell.gds: cells/sram11t_cell.tcl $(LAYOUT_LIB)
+	$(call magic_cell,sram11t_cell)
+
+build/gds/sram_tap.gds: cells/sram_tap.tcl $(LAYOUT_LIB)
+	$(call magic_cell,sram_tap)
+
+build/gds/sram11t_unit.gds: cells/sram11t_unit.tcl build/gds/sram11t_cell.gds build/gds/sram_tap.gds $(LAYOUT_LIB)
+	$(call magic_cell,sram11t_unit)
+
+$(GDS): | build
+
+build:
+	mkdir -p build
+
+# full derivation from the model card; rewrites the sizes file and netlists
+sizing:
+	tclsh sizing/size_cell.tcl
+
+test: all
+	tclsh tests/test_sizing.tcl
+	tclsh tests/test_cell_dc.tcl
+	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
+	echo "sign-off run: $$(( $$(date +%s) - start )) s"; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

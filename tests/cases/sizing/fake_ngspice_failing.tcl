@@ -1,0 +1,2 @@
+puts stderr "fake ngspice: simulation aborted"
+exit 3
