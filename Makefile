@@ -51,6 +51,9 @@ sizing:
 test: all
 	tclsh tests/test_sizing.tcl
 	tclsh tests/test_cell_dc.tcl
+	python3 tests/test_butterfly.py
+	tclsh tests/test_benches.tcl
+	tclsh tests/test_write.tcl
 	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
 	echo "sign-off run: $$(( $$(date +%s) - start )) s"; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

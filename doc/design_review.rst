@@ -47,9 +47,12 @@ gives the library's answer, with the test or run that covers it.
        The write butterfly stays as a printed figure capped at the sweep
        window. Should the weak_write fault survive this definition, it is
        listed with the analysis and the design is not weakened to catch it.
-     - Not built yet (write bench of the next issue). It will run at every
-       corner, together with the weak_write fault and a case of a bistable
-       write that must give a negative margin.
+     - benches/write.tcl at every corner and over 40 mismatch samples at
+       tt_m40 and tt_125, and tests/test_write.tcl, which compares the
+       bisection with a 5 mV WL sweep at tt 27 C. tests/test_butterfly.py
+       holds the bistable write pair that must give a negative margin. The
+       weak_write fault is planted and not caught (367.8 mV at fs_125 in the
+       fault run of 2026-12-25), so it stays listed in signoff/pending.
    * - 4
      - A single dummy cell for the whole ring either ties WL and RWL to the
        off level where they cross the side dummies, or cuts them.
@@ -110,11 +113,10 @@ gives the library's answer, with the test or run that covers it.
      - moderate
      - The published table has its own bench (hold_published), and
        butterfly.py gives 0 for a missing lobe instead of an error.
-     - Not built yet (butterfly.py and the benches of the next issue).
-       Geometry tests will cover unequal lobes in both orders, a single
-       crossing that gives 0 and a garbled curve file that must fail. The
-       case itself is shown by tests/test_cell_dc.tcl, where Q = 1 is lost at
-       DC with RW low.
+     - tests/test_butterfly.py (unequal lobes in both orders, one crossing
+       giving 0, garbled, empty and missing curve files), the hold_published
+       bench at every corner, and tests/test_cell_dc.tcl, where Q = 1 is lost
+       at DC with RW low. doc/signalling.rst gives the figures.
    * - 9
      - A faulted read stack weaker than the keeper never pulls RBL to VDD/2,
        so the measure fails and voids the run instead of catching the fault.
@@ -143,8 +145,10 @@ gives the library's answer, with the test or run that covers it.
      - moderate
      - The leakage benches and their hand-check decks set gmin to 1e-15 and
        state it.
-     - Not built yet. The leak bench at tt_27 with both gmin values, whose
-       difference must come to about 1.8 pA a junction.
+     - benches/leak.tcl sets gmin to 1e-15. tests/test_benches.tcl compares
+       its figure at tt 27 C with the off currents of the devices and of the
+       two-device read stack in a deck of its own (14.69 against 14.74 pA).
+       The run with both gmin values is not built yet.
    * - 12
      - A flip search stepped with alterparam and reset reloads the models at
        every step (about 2 s), so 1,400 steps take 45 minutes a run.
@@ -152,8 +156,12 @@ gives the library's answer, with the test or run that covers it.
      - Each search is a single .dc sweep of the noise source from the stored
        state, read from the vector. Each bisection runs inside one ngspice
        process.
-     - Not built yet. A timed hold run under 10 s and one Monte Carlo write
-       sample under 30 s.
+     - Under signoff's HSPICE-compatible ngspice mode every point after a
+       flip needs gmin stepping, so each noise search runs a 10 mV sweep to
+       find the flip and then the 1 mV sweep that is read, from the stored
+       states. Measured by hand in signoff's run folders on 2026-12-25: hold
+       3.3 s, read 2.7 s, and the whole write bench 14 s, of which the
+       bisection in one ngspice process takes 1.9 s.
    * - 13
      - A Liberty file per corner from transient runs on tile16 (about 250
        runs a corner) would add 2 to 5 core hours to CI.
@@ -163,8 +171,9 @@ gives the library's answer, with the test or run that covers it.
        builds it.
      - Not built yet. A timed characterisation of one corner.
 
-Of the parts these findings name, this landing builds the sizing script, the
-leaf cells sram11t_cell and sram_tap, and the unit sram11t_unit. The unit is
+Of the parts these findings name, the library now has the sizing script, the
+leaf cells sram11t_cell and sram_tap, the unit sram11t_unit, and the DC and
+write benches of the unit with benches/butterfly.py. The unit is
 signed off for drc (KLayout deck and Magic full rules), lvs and pex in every CI
 run, through ``signoff run signoff/sram11t.toml`` called from ``make test``.
 Every bench, cell, view and fault marked not built yet above is a row of

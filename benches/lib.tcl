@@ -1,0 +1,178 @@
+# Shared procedures of the bitcell benches. A bench runs in $SIGNOFF_DIR,
+# includes $SIGNOFF_HEADER and a probe copy of $SIGNOFF_NETLIST, and prints
+# "name = value" lines for signoff.
+
+set bench_dir [file dirname [file normalize [info script]]]
+set repo_dir [file dirname $bench_dir]
+
+proc fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ENVIRONMENT
+proc bench_context {} {
+    set context [dict create]
+    foreach {key name} {
+        dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+        vdd SIGNOFF_VDD temp SIGNOFF_TEMP corner SIGNOFF_CORNER
+    } {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+        dict set context $key $::env($name)
+    }
+    if {![string is double -strict [dict get $context vdd]]} {
+        fail "SIGNOFF_VDD '[dict get $context vdd]' is not a number"
+    }
+    return $context
+}
+
+# PROBE NETLIST
+# Folds SPICE continuation lines so that every element is one line.
+proc spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc net_of {node name} {
+    return [regexp -nocase "^${name}(__\\S*)?\$" $node]
+}
+
+# Copies subckt $cell as $probe with four more ports: the storage nodes q and
+# nq, and the gates of the two inverters, gq (gates that were on q) and gnq
+# (gates that were on nq). An inverter's device has its gate on one storage
+# node and its drain or source on the other; every other device keeps its
+# gate. Tying gq to q and gnq to nq gives the intact cell back.
+proc probe_netlist {text cell probe} {
+    set lines [spice_lines $text]
+    set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+$cell\\s"]
+    if {$start < 0} {
+        error "no subckt $cell in the netlist"
+    }
+    set out {}
+    set moved {gq 0 gnq 0}
+    set seen {q 0 nq 0}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            lappend out $line
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set inside 1
+            lappend out [join [concat .subckt $probe [lrange $words 2 end] q nq gq gnq]]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            lappend out ".ends $probe"
+            set inside 0
+            break
+        }
+        foreach node [lrange $words 1 end] {
+            if {[string equal -nocase $node q]} {dict set seen q 1}
+            if {[string equal -nocase $node nq]} {dict set seen nq 1}
+        }
+        if {[regexp -nocase {^[xm]} $first] && [llength $words] >= 6 && [regexp -nocase {fet} [lindex $words 5]]} {
+            lassign [lrange $words 1 4] drain gate source body
+            set new $gate
+            if {[net_of $gate q] && ([net_of $drain nq] || [net_of $source nq])} {
+                set new gq
+            } elseif {[net_of $gate nq] && ([net_of $drain q] || [net_of $source q])} {
+                set new gnq
+            }
+            if {$new ne $gate} {
+                dict incr moved $new
+                lset words 2 $new
+                set line [join $words]
+            }
+        }
+        lappend out $line
+    }
+    if {$inside} {
+        error "subckt $cell has no .ends"
+    }
+    foreach node {q nq} {
+        if {![dict get $seen $node]} {
+            error "the netlist has no net $node"
+        }
+    }
+    foreach node {gq gnq} {
+        if {[dict get $moved $node] == 0} {
+            error "no inverter gate was found for $node"
+        }
+    }
+    return [dict create text "[join $out \n]\n" moved $moved]
+}
+
+# NGSPICE
+proc run_ngspice {deck} {
+    set log [file rootname $deck].log
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $deck: [lrange [split [read_text $log] \n] end-8 end]"
+    }
+    set output [read_text $log]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            fail "ngspice reported '$line' in $log"
+        }
+    }
+    return $output
+}
+
+# Values printed as "name = number"; each name must appear exactly once.
+proc parse_values {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name ni $names} continue
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "value '$value' of $name is not a number"
+            }
+            if {[dict exists $values $name]} {
+                error "$name was printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no value for $name"
+        }
+    }
+    return $values
+}
+
+proc figure {name value} {
+    puts "$name = $value"
+}

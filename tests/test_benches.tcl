@@ -1,0 +1,315 @@
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $repo tests cases benches]
+cd $repo
+source [file join $repo benches lib.tcl]
+source [file join $repo benches ncurve.tcl]
+
+# Cases that fail today. They are run and reported but do not fail the exit code.
+set known_misses {}
+set failed_cases {}
+
+proc case {name description args} {
+    set before $::tcltest::numTests(Failed)
+    uplevel 1 [list test $name $description {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed_cases $name
+    }
+}
+
+set work [file join $repo build test_benches]
+file delete -force $work
+file mkdir $work/tcltest
+::tcltest::configure -tmpdir $work/tcltest
+
+# REWIRING
+proc device_gates {text} {
+    set gates {}
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x} [lindex $words 0]]} {
+            lappend gates [lindex $words 0] [lindex $words 2]
+        }
+    }
+    return $gates
+}
+
+case rewire_inverter_gates {exactly the gates of PM1, NM1, PM2 and NM2 move} -body {
+    set probe [probe_netlist [read_text [file join $cases probe_unit.spice]] sram11t_unit sram11t_probe]
+    device_gates [dict get $probe text]
+} -result {X0 gnq X1 gq X2 gnq X3 gq X4 LW X5 RW X6 WL X7 WL X8 RWL X9 RWL X10 nq X11 q}
+
+case rewire_rest_unchanged {every line but the moved gates, the subckt line and .ends is kept} -body {
+    set original [spice_lines [read_text [file join $cases probe_unit.spice]]]
+    set probe [spice_lines [dict get [probe_netlist [join $original \n] sram11t_unit sram11t_probe] text]]
+    set changed {}
+    foreach before [lrange $original 2 end] after [lrange $probe 1 end] {
+        if {$before ne $after} {
+            lappend changed [lindex $before 0]
+        }
+    }
+    list [lindex $probe 0] $changed
+} -result {{.subckt sram11t_probe BL NBL RBL LW RW WL RWL VDD VSS q nq gq gnq} {X0 X1 X2 X3 .ends}}
+
+case rewire_counts {two gates move on each side} -body {
+    dict get [probe_netlist [read_text [file join $cases probe_unit.spice]] sram11t_unit sram11t_probe] moved
+} -result {gq 2 gnq 2}
+
+case rewire_without_q {a netlist without Q is refused} -body {
+    probe_netlist [read_text [file join $cases probe_no_q.spice]] sram11t_unit sram11t_probe
+} -returnCodes error -match glob -result {*net q*}
+
+case rewire_without_nq {a netlist without NQ is refused} -body {
+    probe_netlist [read_text [file join $cases probe_no_nq.spice]] sram11t_unit sram11t_probe
+} -returnCodes error -match glob -result {*net nq*}
+
+case rewire_wrong_cell {a netlist without the subckt is refused} -body {
+    probe_netlist [read_text [file join $cases probe_unit.spice]] sram6t_unit sram11t_probe
+} -returnCodes error -match glob -result {*no subckt*}
+
+# PRINTED VALUES
+case values_read {names are read once each, in any case} -body {
+    parse_values "Leak_Q1 = 1.5e-11\nother = 3\nleak_q0 = 2e-11" {leak_q1 leak_q0}
+} -result {leak_q1 1.5e-11 leak_q0 2e-11}
+
+case values_garbled {a garbled number fails} -body {
+    parse_values "a = 1.5e-1.1\nb = 1" {a b}
+} -returnCodes error -match glob -result {*not a number*}
+
+case values_nan {nan fails} -body {
+    parse_values "a = nan\nb = 1" {a b}
+} -returnCodes error -match glob -result {*not a number*}
+
+case values_missing {a missing name fails} -body {
+    parse_values "a = 1" {a b}
+} -returnCodes error -match glob -result {*no value for b*}
+
+case values_twice {a name printed twice fails} -body {
+    parse_values "a = 1\na = 2\nb = 1" {a b}
+} -returnCodes error -match glob -result {*twice*}
+
+# N-CURVE
+# A piecewise linear N-curve with A at 0.1 V, B at 0.9 V and C at 1.7 V.
+proc synthetic_ncurve {} {
+    set points {}
+    for {set step 0} {$step <= 180} {incr step} {
+        set volts [expr {$step / 100.0}]
+        if {$volts <= 0.1} {
+            set current [expr {-1e-6 * (0.1 - $volts) * 10}]
+        } elseif {$volts <= 0.5} {
+            set current [expr {20e-6 * ($volts - 0.1) / 0.4}]
+        } elseif {$volts <= 0.9} {
+            set current [expr {20e-6 * (0.9 - $volts) / 0.4}]
+        } elseif {$volts <= 1.3} {
+            set current [expr {-40e-6 * ($volts - 0.9) / 0.4}]
+        } else {
+            set current [expr {-40e-6 * (1.7 - $volts) / 0.4}]
+        }
+        lappend points [list $volts $current]
+    }
+    return $points
+}
+
+case ncurve_figures {SINM, WTI, SVNM and WTV of a known curve} -body {
+    set figures [ncurve_figures [synthetic_ncurve]]
+    lmap name {sinm_ua wti_ua svnm_mv wtv_mv} {format %.2f [dict get $figures $name]}
+} -result {20.00 40.00 800.00 800.00}
+
+case ncurve_no_trough {a curve without a negative hump fails} -body {
+    ncurve_figures [lmap point [synthetic_ncurve] {list [lindex $point 0] [expr {abs([lindex $point 1])}]}]
+} -returnCodes error -match glob -result {*no positive hump*}
+
+case ncurve_garbled_file {a garbled curve file fails} -body {
+    set path [file join $::work garbled.txt]
+    write_text $path "0.0 1e-6\n0.1 x\n"
+    try {
+        read_points $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*unparsed*}
+
+# LEAKAGE AGAINST OFF CURRENTS
+# The leak bench on a fresh extraction of sram11t_unit at tt 27 C, against
+# the sum of the off currents of single devices and of the read stack in a
+# deck of its own. The worse state is compared with the worse sum.
+proc sizes_of {} {
+    set sizes {}
+    foreach line [split [read_text [file join $::repo sizing sram11t.sizes]] \n] {
+        if {[regexp {^(\w+)\s+(\S+)\s+(\S+)$} $line -> device width length]} {
+            dict set sizes $device "w=$width l=$length"
+        }
+    }
+    return $sizes
+}
+
+proc tt_header {path} {
+    write_text $path ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+}
+
+proc run_leak_bench {} {
+    set dir [file join $::work leak]
+    file mkdir $dir
+    if {[catch {exec signoff extract signoff/sram11t.toml sram11t_unit 2>@1} message]} {
+        error "signoff extract: $message"
+    }
+    tt_header [file join $dir header.spice]
+    set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
+        SIGNOFF_NETLIST=[file join $::repo build extracted sram11t_unit.spice] \
+        SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27]
+    set output [exec env {*}$environment tclsh [file join $::repo benches leak.tcl]]
+    return [dict get [parse_values $output {cell_pa}] cell_pa]
+}
+
+proc off_current_sum {} {
+    set dir [file join $::work off]
+    file mkdir $dir
+    set size [sizes_of]
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set deck "* off currents of the devices of sram11t_cell
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.option gmin=1e-15
+vdd vdd 0 1.8
+"
+    # Q = 0: PM1, NM2 and NA1 off, and the read stack NM5 NM6 with NM7 on.
+    # Q = 1: PM2, NM1 and NA2 off, and the whole read stack off.
+    # An nfet's drain sits at 1.8 V on its own source; a pfet's drain at 0 V
+    # on an ammeter, so both currents below count as leakage when positive.
+    foreach name {pm1 pm2} device {PM1 PM2} {
+        append deck "v$name d$name 0 0\nx$name d$name vdd vdd vdd $pfet [dict get $size $device]\n"
+    }
+    foreach name {nm1 nm2 na1 na2} device {NM1 NM2 NA1 NA2} {
+        append deck "v$name d$name 0 1.8\nx$name d$name 0 0 0 $nfet [dict get $size $device]\n"
+    }
+    append deck "vstack2 dstack2 0 1.8
+xnm5a dstack2 0 r1a 0 $nfet [dict get $size NM5]
+xnm6a r1a 0 0 0 $nfet [dict get $size NM6]
+vstack3 dstack3 0 1.8
+xnm5b dstack3 0 r1b 0 $nfet [dict get $size NM5]
+xnm6b r1b 0 r2b 0 $nfet [dict get $size NM6]
+xnm7b r2b 0 0 0 $nfet [dict get $size NM7]
+.control
+set num_threads=1
+op
+let state_q0 = i(vpm1) - i(vnm2) - i(vna1) - i(vstack2)
+let state_q1 = i(vpm2) - i(vnm1) - i(vna2) - i(vstack3)
+print state_q0
+print state_q1
+.endc
+.end
+"
+    write_text [file join $dir off.sp] $deck
+    set output [exec ngspice -b [file join $dir off.sp] 2>@1]
+    set values [parse_values $output {state_q0 state_q1}]
+    return [expr {1e12 * max([dict get $values state_q0], [dict get $values state_q1])}]
+}
+
+proc within_percent {value reference percent} {
+    expr {abs($value - $reference) <= $percent / 100.0 * abs($reference)}
+}
+
+case leak_band_edges {the 30 % band passes 29.9 % off and fails 30.1 % off, both ways} -body {
+    list [within_percent 12.99 10 30] [within_percent 7.01 10 30] [within_percent 13.01 10 30] [within_percent 6.99 10 30]
+} -result {1 1 0 0}
+
+case leak_against_off_currents {the leak bench lies within 30 % of the off-current sum at tt 27 C} -body {
+    set bench [run_leak_bench]
+    set hand [off_current_sum]
+    puts "leakage at tt 27 C: bench [format %.2f $bench] pA, off-current sum [format %.2f $hand] pA"
+    within_percent $bench $hand 30
+} -result 1
+
+# N-CURVE AGAINST THE BUTTERFLY
+# The N-curve's middle zero B is the cell's metastable point, which is also
+# the middle crossing of the read-mode transfer curves: Q = f(g(Q)).
+proc run_bench {name args} {
+    set dir [file join $::work $name]
+    file mkdir $dir
+    tt_header [file join $dir header.spice]
+    set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
+        SIGNOFF_NETLIST=[file join $::repo build extracted sram11t_unit.spice] \
+        SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27]
+    return [exec env {*}$environment tclsh [file join $::repo benches $name.tcl] {*}$args]
+}
+
+proc interpolate {points x} {
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left x1 y1
+        lassign $right x2 y2
+        if {$x >= $x1 && $x <= $x2} {
+            return [expr {$x1 == $x2 ? $y1 : $y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
+        }
+    }
+    error "$x lies outside the curve"
+}
+
+# The stable states sit on the rails, where the gap is zero to rounding, so
+# only a crossing inside the middle 80 % of the supply counts.
+proc metastable_point {left right vdd} {
+    set previous {}
+    set inner {}
+    foreach point $right {
+        lassign $point q nq
+        set gap [expr {[interpolate $left $nq] - $q}]
+        if {$previous ne "" && ($gap > 0) != ([lindex $previous 1] > 0)} {
+            lassign $previous q_before gap_before
+            set crossing [expr {$q_before + ($q - $q_before) * $gap_before / ($gap_before - $gap)}]
+            if {$crossing > 0.1 * $vdd && $crossing < 0.9 * $vdd} {
+                lappend inner $crossing
+            }
+        }
+        set previous [list $q $gap]
+    }
+    if {[llength $inner] != 1} {
+        error "the transfer curves cross [llength $inner] times inside the supply"
+    }
+    return [lindex $inner 0]
+}
+
+case metastable_point_edges {the crossing inside the supply is found, and curves without one fail} -body {
+    set curve {{0 1.8} {0.5 1.75} {0.9 0.9} {1.3 0.05} {1.8 0}}
+    set flat {{0 1.8} {1.8 1.8}}
+    list [format %.3f [metastable_point $curve $curve 1.8]] [catch {metastable_point $flat $curve 1.8}]
+} -result {0.900 1}
+
+case ncurve_against_butterfly {SVNM plus A matches the metastable point of the read butterfly within 2 %} -body {
+    run_bench dc_margin read
+    set dir [file join $::work dc_margin]
+    set figures [parse_values [run_bench ncurve] {svnm_mv wtv_mv sinm_ua wti_ua}]
+    # A is the first rise of the current through zero, a few uV above 0 V
+    set points [read_points [file join $::work ncurve ncurve.txt]]
+    set a [lindex $points 0 0]
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        if {[lindex $left 1] <= 0 && [lindex $right 1] > 0} {
+            set a [crossing $left $right]
+            break
+        }
+    }
+    set middle [metastable_point [read_points [file join $dir left.txt]] [read_points [file join $dir right.txt]] 1.8]
+    set b [expr {$a + [dict get $figures svnm_mv] / 1000.0}]
+    puts "metastable point: N-curve [format %.4f $b] V, read butterfly [format %.4f $middle] V"
+    within_percent $b $middle 2
+} -result 1
+
+# SUMMARY
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+set unexpected {}
+set missed {}
+foreach name $failed_cases {
+    if {$name in $known_misses} {
+        lappend missed $name
+    } else {
+        lappend unexpected $name
+    }
+}
+if {[llength $missed]} {
+    puts "known misses: [join $missed {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unexpected] > 0}]

@@ -13,7 +13,8 @@ pfet_01v8 at 1.8 V under ordinary logic rules.
 | sram11t_cell | drawn in Magic Tcl (`cells/sram11t_cell.tcl`), sizes from `sizing/sram11t.sizes` |
 | sram_tap | drawn (`cells/sram_tap.tcl`): n-tap, p-taps, metal2 VDD and VSS straps |
 | sram11t_unit | one bitcell beside one tap strap; drc, lvs and pex in every CI run |
-| benches, 6T peer, periphery, tiles, views | not built yet; each is a row of `signoff/pending` |
+| bitcell benches | hold, hold_published, read, write, ncurve, leak and retention on the extracted unit at all eleven corners, read and write over 40 mismatch samples |
+| 6T peer, periphery, tiles, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
@@ -37,6 +38,27 @@ tt, ss, ff, sf and fs, each at -40, 27 and 125 C. The table below is what
 As drawn by `make` (from the cell scripts' output), sram11t_cell is
 6.290 x 5.065 um (31.86 um2), sram_tap is 0.860 x 5.065 um and sram11t_unit is
 7.150 x 5.065 um (36.21 um2).
+
+## Bitcell results
+
+The worst corner of each binding row of the bitcell, from the
+`signoff run signoff/sram11t.toml` of 2026-12-25 on the extracted unit
+(build/signoff/sram11t):
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| hold_snm | at least 400 mV | 578.95 mV | fs_125 |
+| read_snm | at least 380 mV | 578.95 mV | fs_125 |
+| read_snm_mc | mean - 3 sigma at least 250 mV | 611.6 mV (mean 635.2, sigma 7.88) | tt_125 |
+| write_margin | at least 300 mV | 619.6 mV | fs_m40 |
+| write_margin_mc | mean - 3 sigma at least 200 mV | 637.3 mV (mean 732.6, sigma 31.76) | tt_m40 |
+| leakage | at most 100 pA | 14.693 pA | tt_27 |
+| hold_xcheck, read_xcheck | 0.9 to 1.11 | 1.0101 to 1.0358 | ff_125 highest |
+| write_xcheck | 0.9 to 1.11 | 1.0 | every corner, both methods at the window |
+
+The read SNM equals the hold SNM, because the read stack (NM5 to NM7) only
+senses NQ through a gate. The published hold signalling (RW low) loses
+Q = 1 at DC at 27 C and 125 C; doc/signalling.rst gives its figures.
 
 ## Commands
 
@@ -64,6 +86,7 @@ while that list holds a row.
 |---|---|
 | sizing/ | size_cell.tcl, its inputs and the sizes file |
 | cells/ | leaf cell scripts (Magic Tcl) and schematics |
+| benches/ | the bitcell benches (Tcl), lib.tcl and butterfly.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
 | tests/ | own tests; faults/ holds planted faults |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, signalling.rst |
