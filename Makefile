@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff/sram11t.toml

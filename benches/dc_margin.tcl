@@ -107,9 +107,9 @@ if {$noise} {
         fail "noise search: $flips"
     }
     set flip [expr {1000.0 * min([dict get $flips flip_q1], [dict get $flips flip_q0])}]
-    if {$flip <= 0} {
-        fail "noise search flipped at $flip mV"
+    if {[catch {xcheck_ratio $snm $flip} ratio]} {
+        fail "noise search: $ratio"
     }
     puts "# lobes [dict get $lobes lobe_q1_mv] and [dict get $lobes lobe_q0_mv] mV, flips [dict get $flips flip_q1] and [dict get $flips flip_q0] V"
-    figure xcheck_ratio [format %.4f [expr {$snm / $flip}]]
+    figure xcheck_ratio [format %.4f $ratio]
 }

@@ -173,6 +173,14 @@ proc parse_values {text names} {
     return $values
 }
 
+# The butterfly margin over the noise-injection flip voltage
+proc xcheck_ratio {margin flip} {
+    if {$flip <= 0} {
+        error "flip voltage $flip mV is not positive"
+    }
+    return [expr {double($margin) / $flip}]
+}
+
 proc figure {name value} {
     puts "$name = $value"
 }

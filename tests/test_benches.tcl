@@ -1,7 +1,5 @@
-package require tcltest
-namespace import ::tcltest::test ::tcltest::cleanupTests
-
 set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo tests harness.tcl]
 set cases [file join $repo tests cases benches]
 cd $repo
 source [file join $repo benches lib.tcl]
@@ -9,15 +7,6 @@ source [file join $repo benches ncurve.tcl]
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
 set known_misses {}
-set failed_cases {}
-
-proc case {name description args} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 [list test $name $description {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failed_cases $name
-    }
-}
 
 set work [file join $repo build test_benches]
 file delete -force $work
@@ -68,6 +57,38 @@ case rewire_without_nq {a netlist without NQ is refused} -body {
 case rewire_wrong_cell {a netlist without the subckt is refused} -body {
     probe_netlist [read_text [file join $cases probe_unit.spice]] sram6t_unit sram11t_probe
 } -returnCodes error -match glob -result {*no subckt*}
+
+# CROSS-CHECK RATIO
+# The band of hold_xcheck in the locked limits, against margins that are a
+# factor of 2 or of root 2 off the flip voltage in either direction.
+proc xcheck_band {} {
+    set text [read_text [file join $::repo signoff sram11t.limits.toml]]
+    if {![regexp {name = "hold_xcheck"[^\[]*?min = ([0-9.]+)\s+max = ([0-9.]+)} $text -> low high]} {
+        error "no band for hold_xcheck in the limits"
+    }
+    return [list $low $high]
+}
+
+proc in_band {margin flip} {
+    lassign [xcheck_band] low high
+    set ratio [xcheck_ratio $margin $flip]
+    expr {$ratio >= $low && $ratio <= $high}
+}
+
+case xcheck_factors {margins of 2, 1/2, root 2 and 1/root 2 times the flip voltage leave the band} -body {
+    set flip 700.0
+    lmap factor [list 2.0 0.5 [expr {sqrt(2)}] [expr {1 / sqrt(2)}]] {in_band [expr {$factor * $flip}] $flip}
+} -result {0 0 0 0}
+
+case xcheck_edges {a margin just inside each band edge passes and just outside fails} -body {
+    lassign [xcheck_band] low high
+    set flip 700.0
+    lmap factor [list [expr {$low + 1e-4}] [expr {$high - 1e-4}] [expr {$low - 1e-4}] [expr {$high + 1e-4}]] {in_band [expr {$factor * $flip}] $flip}
+} -result {1 1 0 0}
+
+case xcheck_zero_flip {a flip voltage of zero fails} -body {
+    xcheck_ratio 700 0
+} -returnCodes error -match glob -result {*not positive*}
 
 # PRINTED VALUES
 case values_read {names are read once each, in any case} -body {
@@ -295,21 +316,4 @@ case ncurve_against_butterfly {SVNM plus A matches the metastable point of the r
     within_percent $b $middle 2
 } -result 1
 
-# SUMMARY
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-set unexpected {}
-set missed {}
-foreach name $failed_cases {
-    if {$name in $known_misses} {
-        lappend missed $name
-    } else {
-        lappend unexpected $name
-    }
-}
-if {[llength $missed]} {
-    puts "known misses: [join $missed {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {[llength $unexpected] > 0}]
+finish

@@ -1,7 +1,7 @@
 # Schematic DC check of sram11t_cell at tt and 27 C: both states hold with
 # both footers on, and under the published hold (RW low) Q = 1 is lost.
 
-set repo_dir [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib.tcl]
 set vdd 1.8
 
 # CLASSIFICATION
@@ -15,29 +15,6 @@ proc state_of {high low vdd} {
         return lost
     }
     return undecided
-}
-
-# ngspice prints "q = 1.799e+00"; every expected name must appear once
-proc parse_print {text names} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {$name ni $names} continue
-            if {![string is double -strict $value]} {
-                error "unparsed value '$value' for $name"
-            }
-            if {[dict exists $values $name]} {
-                error "$name printed twice"
-            }
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "no value for $name in the ngspice output"
-        }
-    }
-    return $values
 }
 
 proc deck {lw rw q_start} {
@@ -79,7 +56,7 @@ proc run_case {name lw rw q_start} {
     if {[catch {exec ngspice -b $path 2>@1} output]} {
         error "ngspice failed on $path: [lrange [split $output \n] end-5 end]"
     }
-    return [parse_print $output {q nq}]
+    return [parse_values $output {q nq}]
 }
 
 # SELF TESTS OF THE CHECK
@@ -108,10 +85,10 @@ expect "high node just under 90 %" [state_of 1.619 0.0 1.8] undecided
 expect "low node just over 10 %" [state_of 1.8 0.181 1.8] undecided
 expect "high node just under half" [state_of 0.899 0.9 1.8] lost
 expect "high node at half" [state_of 0.9 0.9 1.8] undecided
-expect_error "garbled value" {parse_print "q = 1.2x\nnq = 0.1" {q nq}}
-expect_error "missing value" {parse_print "q = 1.2" {q nq}}
-expect_error "empty output" {parse_print "" {q nq}}
-expect_error "printed twice" {parse_print "q = 1\nq = 1\nnq = 0" {q nq}}
+expect_error "garbled value" {parse_values "q = 1.2x\nnq = 0.1" {q nq}}
+expect_error "missing value" {parse_values "q = 1.2" {q nq}}
+expect_error "empty output" {parse_values "" {q nq}}
+expect_error "printed twice" {parse_values "q = 1\nq = 1\nnq = 0" {q nq}}
 
 # SIMULATIONS
 set cases {

@@ -1,7 +1,5 @@
-package require tcltest
-namespace import ::tcltest::test ::tcltest::cleanupTests
-
 set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo tests harness.tcl]
 set script [file join $repo sizing size_cell.tcl]
 set cases [file join $repo tests cases sizing]
 cd $repo
@@ -9,26 +7,8 @@ source $script
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
 set known_misses {}
-set failed_cases {}
-set folders {}
 
 # HELPERS
-proc case {name description args} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 [list test $name $description {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failed_cases $name
-    }
-}
-
-proc new_folder {} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base test_sizing.[pid].[llength $::folders]]
-    file mkdir $folder
-    lappend ::folders $folder
-    return $folder
-}
-
 # Runs the script in its own process and returns its exit code, output, stderr and the files left in -out.
 proc run_script {arguments {environment {}}} {
     set errors [file join [new_folder] stderr]
@@ -465,24 +445,4 @@ case drawn_pitch {the RBL estimate uses the drawn height of sram11t_cell} -body 
     expr {[dict get $inputs cell_pitch] == [lindex $drawn 1] ? "equal" : "pitch [dict get $inputs cell_pitch], drawn [lindex $drawn 1]"}
 } -result equal
 
-# SUMMARY
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-foreach folder $folders {
-    file delete -force $folder
-}
-set unexpected {}
-set missed {}
-foreach name $failed_cases {
-    if {$name in $known_misses} {
-        lappend missed $name
-    } else {
-        lappend unexpected $name
-    }
-}
-if {[llength $missed]} {
-    puts "known misses: [join $missed {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {[llength $unexpected] > 0}]
+finish

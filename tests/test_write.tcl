@@ -1,7 +1,5 @@
-package require tcltest
-namespace import ::tcltest::test ::tcltest::cleanupTests
-
 set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo tests harness.tcl]
 set bench [file join $repo benches write.tcl]
 set cases [file join $repo tests cases write]
 cd $repo
@@ -9,26 +7,8 @@ source $bench
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
 set known_misses {}
-set failed_cases {}
-set folders {}
 
 # HELPERS
-proc case {name description args} {
-    set before $::tcltest::numTests(Failed)
-    uplevel 1 [list test $name $description {*}$args]
-    if {$::tcltest::numTests(Failed) > $before} {
-        lappend ::failed_cases $name
-    }
-}
-
-proc new_folder {} {
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base test_write.[pid].[llength $::folders]]
-    file mkdir $folder
-    lappend ::folders $folder
-    return $folder
-}
-
 proc fails {script} {
     expr {[catch {uplevel 1 $script}] ? "error" : "no error"}
 }
@@ -335,24 +315,4 @@ case sweep_agrees {a 5 mV WL sweep finds both lowest levels within 10 mV} -body 
     return $result
 } -result {1 1}
 
-# SUMMARY
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-foreach folder $folders {
-    file delete -force $folder
-}
-set unexpected {}
-set missed {}
-foreach name $failed_cases {
-    if {$name in $known_misses} {
-        lappend missed $name
-    } else {
-        lappend unexpected $name
-    }
-}
-if {[llength $missed]} {
-    puts "known misses: [join $missed {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {[llength $unexpected] > 0}]
+finish
