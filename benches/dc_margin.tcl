@@ -13,15 +13,8 @@ set signals {
 if {![dict exists $signals $mode]} {
     fail "usage: dc_margin.tcl hold|hold_published|read"
 }
-set context [bench_context]
+set context [prepare_bench]
 set vdd [dict get $context vdd]
-set dir [dict get $context dir]
-cd $dir
-
-if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
-    fail $probe
-}
-write_text probe.spice [dict get $probe text]
 
 # DECKS
 # Copies 1 and 2 are the intact cell with NQ and then Q forced; copies 3 and

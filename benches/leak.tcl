@@ -3,13 +3,8 @@
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set context [bench_context]
+set context [prepare_bench]
 set vdd [dict get $context vdd]
-cd [dict get $context dir]
-if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
-    fail $probe
-}
-write_text probe.spice [dict get $probe text]
 
 # One copy for each stored state, each with supplies of its own. ngspice's
 # default gmin would put 1.8 pA across every junction, so it is set to 1e-15.

@@ -133,6 +133,17 @@ proc probe_netlist {text cell probe} {
     return [dict create text "[join $out \n]\n" moved $moved]
 }
 
+# Reads the environment, moves to the run folder and writes probe.spice.
+proc prepare_bench {} {
+    set context [bench_context]
+    cd [dict get $context dir]
+    if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
+        fail $probe
+    }
+    write_text probe.spice [dict get $probe text]
+    return $context
+}
+
 # NGSPICE
 proc run_ngspice {deck} {
     set log [file rootname $deck].log

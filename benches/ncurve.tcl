@@ -70,13 +70,8 @@ proc read_points {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set context [bench_context]
+    set context [prepare_bench]
     set vdd [dict get $context vdd]
-    cd [dict get $context dir]
-    if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
-        fail $probe
-    }
-    write_text probe.spice [dict get $probe text]
     write_text ncurve.sp "* sram11t_unit read-mode N-curve
 .include [dict get $context header]
 .include probe.spice

@@ -8,13 +8,8 @@ set step 0.01
 set coarse_step 0.1
 set lowest 0.05
 
-set context [bench_context]
+set context [prepare_bench]
 set vdd [dict get $context vdd]
-cd [dict get $context dir]
-if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
-    fail $probe
-}
-write_text probe.spice [dict get $probe text]
 
 # Every control line and bit line follows the supply, as in hold. The two
 # transfer curves are taken at each supply of a list in one ngspice run.

@@ -484,15 +484,10 @@ proc write_pulse {} {
 
 proc main {} {
     global writes wl_cap resolution bisection_steps
-    set context [bench_context]
+    set context [prepare_bench]
     set pulse [write_pulse]
     set vdd [dict get $context vdd]
     set header [dict get $context header]
-    cd [dict get $context dir]
-    if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
-        fail $probe
-    }
-    write_text probe.spice [dict get $probe text]
 
     # WRITE MARGIN
     set circuit [transient_circuit $header $pulse $vdd]
