@@ -90,6 +90,7 @@ set num_threads=1
 dc vq 0 $vdd 0.002
 let into_q = -i(vq)
 wrdata ncurve.txt into_q
+wrdata ncurve_nq.txt v(nq)
 .endc
 .end
 "

@@ -119,8 +119,15 @@ strip pdiffusion $sizes $g $yp0 [list \
     [list PM1 $p_end [reach $sizes PM1 PM2 $vdd_region]] \
     [list PM2 [reach $sizes PM2 PM1 $vdd_region] $pm2_end]]
 set pq_y [diff_contact pdcontact $q_x $yp0 $W(PM1)]
-set vdd_x [floor5 [expr {($X(NM1) + $L(PM1) + $X(NM2) - $rule(licon)) / 2.0}]]
-set vdd_y [diff_contact pdcontact $vdd_x $yp0 [expr {min($W(PM1), $W(PM2))}]]
+# The shared source of PM1 and PM2 is long, so each pull-up gets a VDD
+# contact beside its own gate; one contact in the middle left about 2 kOhm
+# of diffusion in series with each source.
+set vdd_contacts [list \
+    [expr {$X(NM1) + $L(PM1) + $rule(licon_gate)}] \
+    [expr {$X(NM2) - $rule(licon_gate) - $rule(licon)}]]
+foreach vdd_x $vdd_contacts {
+    set vdd_y [diff_contact pdcontact $vdd_x $yp0 [expr {min($W(PM1), $W(PM2))}]]
+}
 set pnq_y [diff_contact pdcontact $nq_x $yp0 $W(PM2)]
 
 # READ STRIP
@@ -208,9 +215,11 @@ set mcon_y [expr {$height - $rule(rail_mcon) - $rule(mcon)}]
 rect locali $rvss_x [expr {$rvss_y - $rule(li_ext)}] [expr {$rvss_x + $rule(licon)}] [expr {$height - 0.085}]
 rect viali $rvss_x $mcon_y [expr {$rvss_x + $rule(mcon)}] [expr {$mcon_y + $rule(mcon)}]
 set mcon_y [floor5 [expr {($vd0 + $vd1 - $rule(mcon)) / 2.0}]]
-rect viali $vdd_x $mcon_y [expr {$vdd_x + $rule(mcon)}] [expr {$mcon_y + $rule(mcon)}]
-if {$mcon_y < $vdd_y - $rule(li_ext) || $mcon_y + $rule(mcon) > $vdd_y + $rule(licon) + $rule(li_ext)} {
-    rect locali $vdd_x [expr {min($mcon_y, $vdd_y)}] [expr {$vdd_x + $rule(licon)}] [expr {max($mcon_y + $rule(mcon), $vdd_y + $rule(licon))}]
+foreach vdd_x $vdd_contacts {
+    rect viali $vdd_x $mcon_y [expr {$vdd_x + $rule(mcon)}] [expr {$mcon_y + $rule(mcon)}]
+    if {$mcon_y < $vdd_y - $rule(li_ext) || $mcon_y + $rule(mcon) > $vdd_y + $rule(licon) + $rule(li_ext)} {
+        rect locali $vdd_x [expr {min($mcon_y, $vdd_y)}] [expr {$vdd_x + $rule(licon)}] [expr {max($mcon_y + $rule(mcon), $vdd_y + $rule(licon))}]
+    }
 }
 
 # COLUMN LINES ON METAL2

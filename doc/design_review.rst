@@ -51,8 +51,9 @@ gives the library's answer, with the test or run that covers it.
        tt_m40 and tt_125, and tests/test_write.tcl, which compares the
        bisection with a 5 mV WL sweep at tt 27 C. tests/test_butterfly.py
        holds the bistable write pair that must give a negative margin. The
-       weak_write fault is planted and not caught (367.8 mV at fs_125 in the
-       fault run of 2026-12-25), so it stays listed in signoff/pending.
+       weak_write fault is planted and not caught (352 mV at fs_m40 in the
+       fault run of make test on 2026-12-25), so it stays listed in
+       signoff/pending.
    * - 4
      - A single dummy cell for the whole ring either ties WL and RWL to the
        off level where they cross the side dummies, or cuts them.

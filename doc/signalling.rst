@@ -55,12 +55,10 @@ Hold margins
 ------------
 
 The table gives the hold SNM of the extracted sram11t_unit at each corner
-under both tables, as the hold and hold_published benches printed it. The
-library figures come from the ``signoff run signoff/sram11t.toml`` of
-2026-12-25 (build/signoff/sram11t/spec/hold), and the published figures from
-``signoff sim signoff/sram11t.toml hold_published`` of the same day
-(build/signoff/sram11t.sim.hold_published). The lost state is the one whose
-butterfly lobe is missing, as benches/butterfly.py reported it.
+under both tables, as the hold and hold_published benches printed it in the
+``signoff run signoff/sram11t.toml`` of ``make test`` on 2026-12-25
+(build/signoff/sram11t/spec). The lost state is the one whose butterfly lobe
+is missing, as benches/butterfly.py reported it.
 
 .. list-table:: Hold SNM (mV) of sram11t_unit
    :header-rows: 1
@@ -70,55 +68,55 @@ butterfly lobe is missing, as benches/butterfly.py reported it.
      - Published table
      - State lost under the published table
    * - tt_27
-     - 732.88
+     - 723.14
      - 0
      - Q = 1
    * - tt_m40
-     - 770.14
-     - 141.21
+     - 764.44
+     - 138.47
      - none
    * - tt_125
-     - 642.06
+     - 629.82
      - 0
      - Q = 1
    * - ss_m40
-     - 771.97
-     - 223.44
+     - 769.59
+     - 220.13
      - none
    * - ss_125
-     - 677.88
+     - 667.95
      - 0
      - Q = 1
    * - ff_m40
-     - 751.66
-     - 50.35
+     - 741.99
+     - 49.21
      - none
    * - ff_125
-     - 598.10
+     - 583.76
      - 0
      - Q = 1
    * - sf_m40
-     - 701.44
-     - 241.92
+     - 701.18
+     - 239.25
      - none
    * - sf_125
-     - 683.73
+     - 674.86
      - 0
      - Q = 1
    * - fs_m40
-     - 758.19
-     - 8.80
+     - 746.11
+     - 8.68
      - none
    * - fs_125
-     - 578.95
+     - 565.09
      - 0
      - Q = 1
 
 At 27 C and 125 C the published hold loses Q = 1 at DC at every process
 corner, so under that table the cell is a dynamic memory for one data value.
 At -40 C the off NM4 stack leaks more than the pull-ups and the state
-survives, but with as little as 8.80 mV of margin at fs_m40. The library
-table keeps at least 578.95 mV (fs_125) against the 400 mV of hold_snm.
+survives, but with as little as 8.68 mV of margin at fs_m40. The library
+table keeps at least 565.09 mV (fs_125) against the 400 mV of hold_snm.
 
 The schematic-level check in tests/test_cell_dc.tcl shows the same loss on
 the generated netlist at tt and 27 C: with RW low, a cell started at Q = 1

@@ -253,7 +253,7 @@ proc run_bench {name args} {
     tt_header [file join $dir header.spice]
     set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
         SIGNOFF_NETLIST=[file join $::repo build extracted sram11t_unit.spice] \
-        SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27]
+        SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27 SIGNOFF_WRITE_PULSE=1e-9]
     return [exec env {*}$environment tclsh [file join $::repo benches $name.tcl] {*}$args]
 }
 
@@ -314,6 +314,124 @@ case ncurve_against_butterfly {SVNM plus A matches the metastable point of the r
     set b [expr {$a + [dict get $figures svnm_mv] / 1000.0}]
     puts "metastable point: N-curve [format %.4f $b] V, read butterfly [format %.4f $middle] V"
     within_percent $b $middle 2
+} -result 1
+
+# N-CURVE CURRENTS AGAINST SINGLE DEVICES
+# At the humps the current into Q is that of the NM1 and NM3 stack less
+# that of PM1, with NM1 and PM1 gated by the NQ that the bench solved there.
+# NA1 is off in read mode. The extraction puts about 0.6 kOhm of contact and
+# diffusion in series with the source of PM1, which the bare devices lack and
+# which lowers WTI by about 9 %, so WTI gets a 15 % band and SINM 5 %.
+proc device_currents {q nq} {
+    set dir [file join $::work devices]
+    file mkdir $dir
+    set size [sizes_of]
+    write_text [file join $dir devices.sp] "* N-curve current from single devices
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+vdd vdd 0 1.8
+vnq nq 0 $nq
+vq q 0 $q
+vstack stack 0 $q
+xnm1 stack nq f1 0 sky130_fd_pr__nfet_01v8 [dict get $size NM1]
+xnm3 f1 vdd 0 0 sky130_fd_pr__nfet_01v8 [dict get $size NM3]
+vpull pull 0 $q
+xpm1 pull nq vdd vdd sky130_fd_pr__pfet_01v8 [dict get $size PM1]
+.control
+set num_threads=1
+op
+let into_q = -i(vstack) - i(vpull)
+print into_q
+.endc
+.end
+"
+    set output [exec ngspice -b [file join $dir devices.sp] 2>@1]
+    return [dict get [parse_values $output {into_q}] into_q]
+}
+
+proc hump_and_trough {points} {
+    set peak 0
+    set trough 0
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        if {[lindex $points $index 1] > [lindex $points $peak 1]} {set peak $index}
+        if {[lindex $points $index 1] < [lindex $points $trough 1]} {set trough $index}
+    }
+    return [list $peak $trough]
+}
+
+case hump_and_trough_order {the hump and the trough are found in either order of their sizes} -body {
+    list [hump_and_trough {{0 0} {0.4 2e-5} {0.9 0} {1.3 -4e-5} {1.8 0}}] \
+        [hump_and_trough {{0 0} {0.4 4e-5} {0.9 0} {1.3 -2e-5} {1.8 0}}]
+} -result {{1 3} {1 3}}
+
+case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the single-device currents at tt 27 C} -body {
+    set figures [parse_values [run_bench ncurve] {svnm_mv wtv_mv sinm_ua wti_ua}]
+    set points [read_points [file join $::work ncurve ncurve.txt]]
+    set inner [read_points [file join $::work ncurve ncurve_nq.txt]]
+    lassign [hump_and_trough $points] peak trough
+    set sinm [expr {1e6 * [device_currents [lindex $points $peak 0] [lindex $inner $peak 1]]}]
+    set wti [expr {-1e6 * [device_currents [lindex $points $trough 0] [lindex $inner $trough 1]]}]
+    puts "N-curve at tt 27 C: SINM [dict get $figures sinm_ua] uA against [format %.2f $sinm] uA, WTI [dict get $figures wti_ua] uA against [format %.2f $wti] uA from single devices"
+    list [within_percent [dict get $figures sinm_ua] $sinm 5] [within_percent [dict get $figures wti_ua] $wti 15]
+} -result {1 1}
+
+# WRITE DELAY AGAINST A SECOND TRANSIENT
+# A deck of its own drives both writes at WL = VDD with the columns switched
+# first, writes the waveforms out, and the delay from WL at 50 % to the
+# rising storage node at 50 % is read from them here, worse of the two.
+proc rising_crossing {points level} {
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left t1 v1
+        lassign $right t2 v2
+        if {$v1 < $level && $v2 >= $level} {
+            return [expr {$t1 + ($level - $v1) * ($t2 - $t1) / ($v2 - $v1)}]
+        }
+    }
+    error "no rising crossing of $level V"
+}
+
+proc second_write_delay {} {
+    set dir [file join $::work delay]
+    file mkdir $dir
+    set netlist [file join $::repo build extracted sram11t_unit.spice]
+    write_text [file join $dir delay.sp] "* write delay at WL = VDD, second deck
+.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $netlist
+.temp 27
+vvdd vdd 0 1.8
+vrbl rbl 0 1.8
+vrwl rwl 0 0
+vwl wl 0 pulse(0 1.8 0.4n 50p 50p 0.95n 1)
+vhigh high 0 1.8
+vfall fall 0 pwl(0 1.8 0.1n 1.8 0.15n 0)
+x_one high fall rbl fall high wl rwl vdd 0 sram11t_unit
+x_zero fall high rbl high fall wl rwl vdd 0 sram11t_unit
+.ic v(x_one.q)=0 v(x_one.nq)=1.8 v(x_zero.q)=1.8 v(x_zero.nq)=0
+.control
+set num_threads=1
+tran 1p 2n 0 2p
+wrdata [file join $dir wl.txt] v(wl)
+wrdata [file join $dir q_one.txt] v(x_one.q)
+wrdata [file join $dir nq_zero.txt] v(x_zero.nq)
+.endc
+.end
+"
+    exec ngspice -b [file join $dir delay.sp] > [file join $dir delay.log] 2>@1
+    set wl [rising_crossing [read_points [file join $dir wl.txt]] 0.9]
+    set one [expr {[rising_crossing [read_points [file join $dir q_one.txt]] 0.9] - $wl}]
+    set zero [expr {[rising_crossing [read_points [file join $dir nq_zero.txt]] 0.9] - $wl}]
+    return [expr {1e12 * max($one, $zero)}]
+}
+
+case rising_crossing_edges {a rising crossing is interpolated, and a falling-only curve fails} -body {
+    list [format %.3f [rising_crossing {{0 0} {1 1} {2 2}} 1.5]] [catch {rising_crossing {{0 2} {1 1} {2 0}} 1}]
+} -result {1.500 1}
+
+case write_delay_against_second_deck {the write bench's delay lies within 5 % of a second transient at tt 27 C} -body {
+    set figures [parse_values [run_bench write] {wm_mv delay_ps butterfly_mv xcheck_ratio}]
+    set second [second_write_delay]
+    puts "write delay at tt 27 C: bench [dict get $figures delay_ps] ps, second deck [format %.1f $second] ps"
+    within_percent [dict get $figures delay_ps] $second 5
 } -result 1
 
 finish

@@ -42,18 +42,18 @@ As drawn by `make` (from the cell scripts' output), sram11t_cell is
 ## Bitcell results
 
 The worst corner of each binding row of the bitcell, from the
-`signoff run signoff/sram11t.toml` of 2026-12-25 on the extracted unit
-(build/signoff/sram11t):
+`signoff run signoff/sram11t.toml` of `make test` on 2026-12-25 on the
+extracted unit (build/signoff/sram11t):
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| hold_snm | at least 400 mV | 578.95 mV | fs_125 |
-| read_snm | at least 380 mV | 578.95 mV | fs_125 |
-| read_snm_mc | mean - 3 sigma at least 250 mV | 611.6 mV (mean 635.2, sigma 7.88) | tt_125 |
-| write_margin | at least 300 mV | 619.6 mV | fs_m40 |
-| write_margin_mc | mean - 3 sigma at least 200 mV | 637.3 mV (mean 732.6, sigma 31.76) | tt_m40 |
+| hold_snm | at least 400 mV | 565.09 mV | fs_125 |
+| read_snm | at least 380 mV | 565.08 mV | fs_125 |
+| read_snm_mc | mean - 3 sigma at least 250 mV | 599.2 mV (mean 622.9, sigma 7.92) | tt_125 |
+| write_margin | at least 300 mV | 609.5 mV | fs_m40 |
+| write_margin_mc | mean - 3 sigma at least 200 mV | 631.0 mV (mean 724.9, sigma 31.31) | tt_m40 |
 | leakage | at most 100 pA | 14.693 pA | tt_27 |
-| hold_xcheck, read_xcheck | 0.9 to 1.11 | 1.0101 to 1.0358 | ff_125 highest |
+| hold_xcheck, read_xcheck | 0.9 to 1.11 | 1.0068 to 1.0116 | ff_m40 highest |
 | write_xcheck | 0.9 to 1.11 | 1.0 | every corner, both methods at the window |
 
 The read SNM equals the hold SNM, because the read stack (NM5 to NM7) only
