@@ -364,8 +364,12 @@ destroy all
 # The transfer curves and the noise search run as two decks, because every
 # point of a curve sweep is slow to solve while the noise copies sit in the
 # same circuit.
-proc dc_deck {header vdd part} {
-    set deck "* sram11t_unit write butterfly, $part
+# Supplies of a write-mode deck at WL = VDD, and the column lines of each
+# write taken from the rails high and low.
+set write_ports {one "high low rbl low high wl rwl vdd 0" zero "low high rbl high low wl rwl vdd 0"}
+
+proc write_mode_deck {title header vdd} {
+    return "* sram11t_unit write butterfly, $title
 .include $header
 .include probe.spice
 vvdd vdd 0 $vdd
@@ -375,7 +379,11 @@ vrbl rbl 0 $vdd
 vhigh high 0 $vdd
 vlow low 0 0
 "
-    set ports {one "high low rbl low high wl rwl vdd 0" zero "low high rbl high low wl rwl vdd 0"}
+}
+
+proc dc_deck {header vdd part} {
+    set deck [write_mode_deck $part $header $vdd]
+    set ports $::write_ports
     if {$part eq "curves"} {
         append deck "x1 [dict get $ports one] q1 nq1 q1 nq1 sram11t_probe
 vforce1 nq1 0 0
@@ -430,19 +438,10 @@ wrdata noise_zero.txt v(q6) v(nq6)
 # The 1 mV sweep of one write's noise copy across the coarse step in which
 # its old state vanished, again from the old state at the top.
 proc fine_deck {header vdd write top bottom} {
-    set ports [dict get {one "high low rbl low high wl rwl vdd 0" zero "low high rbl high low wl rwl vdd 0"} $write]
+    set ports [dict get $::write_ports $write]
     set sign [expr {$write eq "one" ? 1 : -1}]
     set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
-    return "* sram11t_unit write butterfly, fine noise search of write $write
-.include $header
-.include probe.spice
-vvdd vdd 0 $vdd
-vwl wl 0 $vdd
-vrwl rwl 0 0
-vrbl rbl 0 $vdd
-vhigh high 0 $vdd
-vlow low 0 0
-x1 $ports q nq gq gnq sram11t_probe
+    return "[write_mode_deck "fine noise search of write $write" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
 el gnq nq noise 0 $sign
 er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
