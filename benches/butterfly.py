@@ -9,9 +9,9 @@ import numpy as np
 ROOT2 = 2.0 ** 0.5
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NONFINITE = {"nan", "inf", "infinity"}
+VALLEY = 1e-6                  # V of gap, below which a dip in the eye is rounding
 
 # The Q=1 lobe is where LEFT lies above RIGHT along v, the Q=0 lobe below.
-STATE = {1: "q1", -1: "q0"}
 SIGN = {"q1": 1, "q0": -1}
 
 Region = namedtuple("Region", "sign first stop passed closed")
@@ -118,8 +118,6 @@ def split(grid, gap):
 
     if not crossings:
         raise CurveError("the curves do not cross")
-    if len(crossings) > 3:
-        raise CurveError(f"the curves cross {len(crossings)} times, at most 3 are expected")
 
     regions = [Region(run, first, stop, passed, 0 < passed < len(crossings))
                for run, first, stop, passed in spans]
@@ -143,11 +141,18 @@ def hold_margins(grid, gap):
     crossings, regions = split(grid, gap)
     count = len(crossings)
 
+    # Each stored state owns only the lobe beside it. Under half-select a
+    # cell pushed out of that lobe falls to a third stable point with Q near
+    # NQ, so inner lenses count for neither state. A touch is a state held
+    # with no margin and bounds a lobe as a crossing does, and a meeting point
+    # on the diagonal holds neither state.
     sides = {"q1": 0.0, "q0": 0.0}
-    for region in regions:
-        if region.closed:
-            state = STATE[region.sign]
-            sides[state] = max(sides[state], side(gap, region))
+    closed = [region for region in regions if region.closed]
+    if closed:
+        ends = (("q1", closed[0], crossings[0]), ("q0", closed[-1], crossings[-1]))
+        for state, region, crossing in ends:
+            if region.sign == SIGN[state] and survivor(grid, crossing) == state:
+                sides[state] = side(gap, region)
 
     if count == 1:
         kept = survivor(grid, crossings[0])
@@ -160,7 +165,25 @@ def hold_margins(grid, gap):
             "lost": lost, "crossings": count}
 
 
+def flat_ends(curve, other, names):
+    # An output a fraction of a mV past a rail can put a stable point just
+    # past the other curve's sweep. Curves are flat beyond the rails, so each
+    # end is held level out to one step past the other curve's outputs, and
+    # an output further out than a step is no rail overshoot and fails.
+    v_in, v_out = curve[:, 0], curve[:, 1]
+    low, high = other[:, 1].min(), other[:, 1].max()
+    before, after = v_in[1] - v_in[0], v_in[-1] - v_in[-2]
+    if v_in[0] - low > before or high - v_in[-1] > after:
+        raise CurveError(f"{names[1]}: output {low:g} to {high:g} V runs more than a step past "
+                         f"the input sweep of {names[0]} ({v_in[0]:g} to {v_in[-1]:g} V)")
+
+    head = [(low - before, v_out[0])] if low < v_in[0] else []
+    tail = [(high + after, v_out[-1])] if high > v_in[-1] else []
+    return np.vstack([*head, curve, *tail])
+
+
 def lobes(left, right):
+    left, right = flat_ends(left, right, ("LEFT", "RIGHT")), flat_ends(right, left, ("RIGHT", "LEFT"))
     return hold_margins(*rotate(left, right))
 
 
@@ -170,6 +193,8 @@ def write_margins(grid, gap, written):
     old = {"q0": "q1", "q1": "q0"}[written]
     crossings, regions = split(grid, gap)
     count = len(crossings)
+    if count > 3:
+        raise CurveError(f"the curves cross {count} times, at most 3 are expected")
 
     held = [region for region in regions if region.closed and region.sign == SIGN[old]]
     if held:
@@ -199,11 +224,17 @@ def write_margins(grid, gap, written):
         width = width[::-1]
 
     # Counted from the data edge. The gap closes anyway on the way into the
-    # new state's crossing, so the neck is sought only between the edge and
-    # the widest point of the eye.
-    peak = int(np.argmax(width))
-    neck = int(np.argmin(width[:peak + 1]))
-    return {"margin": float(width[neck]) / ROOT2, "capped": neck == 0, "crossings": count}
+    # new state's crossing, so the neck is the narrowest point with a wider
+    # point on either side: there a second stable point first appears as
+    # the noise grows. With both footers on the eye can be widest at the data
+    # edge itself. Without a neck the eye opens to the edge.
+    wider_before = np.maximum.accumulate(width) - width > VALLEY
+    wider_after = np.maximum.accumulate(width[::-1])[::-1] - width > VALLEY
+    valley = np.flatnonzero(wider_before & wider_after)
+    if valley.size == 0:
+        return {"margin": float(width[0]) / ROOT2, "capped": True, "crossings": count}
+    neck = valley[np.argmin(width[valley])]
+    return {"margin": float(width[neck]) / ROOT2, "capped": False, "crossings": count}
 
 
 def write_margin(left, right, written):

@@ -1,26 +1,33 @@
-# Hold, published hold and read margins of sram11t_unit: the butterfly of the
-# intact cell and, beside it, the series noise that flips each stored state.
-# Usage: tclsh benches/dc_margin.tcl hold|hold_published|read
+# Hold, published hold, read and WL half-select margins of sram11t_unit: the
+# butterfly with the loop broken at the gates and, beside it, the series noise
+# that flips each stored state.
+# Usage: tclsh benches/dc_margin.tcl hold|hold_published|read|halfselect [geometry]
+# where geometry leaves out the noise search, for the sizing sweep.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set mode [lindex $argv 0]
+lassign $argv mode check
 set signals {
     hold           {wl 0 rwl 0 lw 1 rw 1}
     hold_published {wl 0 rwl 0 lw 1 rw 0}
     read           {wl 0 rwl 1 lw 1 rw 1}
+    halfselect     {wl 1 rwl 0 lw 1 rw 1}
 }
-if {![dict exists $signals $mode]} {
-    fail "usage: dc_margin.tcl hold|hold_published|read"
+if {![dict exists $signals $mode] || [llength $argv] > 2 || $check ni {"" geometry}} {
+    fail "usage: dc_margin.tcl hold|hold_published|read|halfselect \[geometry\]"
 }
 set context [prepare_bench]
 set vdd [dict get $context vdd]
 
 # DECKS
-# Copies 1 and 2 are the intact cell with NQ and then Q forced; copies 3 and
-# 4 hold Q = 1 and Q = 0 while the noise source pushes each towards a flip.
-# They run as two decks, because the curve sweeps are slow to solve while
-# the noise copies sit in the same circuit.
+# Copies 1 and 2 take the transfer curve of each inverter with its gates
+# driven from one shared source, in one sweep, and its output free. Forcing a storage node of the
+# intact cell instead makes the opposite inverter drive tens of uA into the
+# source through the supply resistance that both inverters share, which
+# lifts the extracted SNM by about 1 %. Copies 3 and 4 hold Q = 1 and Q = 0
+# while the noise source pushes each towards a flip. They run as two decks,
+# because the curve sweeps are slow to solve while the noise copies sit in
+# the same circuit.
 set bias ""
 dict for {name level} [dict get $signals $mode] {
     append bias "v$name $name 0 [expr {$level * $vdd}]\n"
@@ -34,53 +41,18 @@ vbl bl 0 $vdd
 vnbl nbl 0 $vdd
 vrbl rbl 0 $vdd
 $bias"
-write_text ${mode}_curves.sp "${common}x1 $ports q1 nq1 q1 nq1 sram11t_probe
-vforce1 nq1 0 0
-x2 $ports q2 nq2 q2 nq2 sram11t_probe
-vforce2 q2 0 0
+write_text ${mode}_curves.sp "${common}x1 $ports q1 nq1 q1 force sram11t_probe
+x2 $ports q2 nq2 force nq2 sram11t_probe
+vforce force 0 0
 .control
 set num_threads=1
-dc vforce1 0 $vdd 0.002
+dc vforce 0 $vdd 0.002
 wrdata left.txt v(q1)
-dc vforce2 0 $vdd 0.002
 wrdata right.txt v(nq2)
 .endc
 .end
 "
 run_ngspice ${mode}_curves.sp
-
-# A lobe of falling transfer curves holds no square wider than VDD/2, so
-# the search window ends a little past it. Every step after a flip needs gmin
-# stepping under the kit's HSPICE-compatible mode, so a 10 mV sweep finds
-# where the later flip lies (its coarse steps can flip a few mV early), and
-# the 1 mV sweep that is read runs from the stored states at zero noise to
-# 20 mV past it.
-set noise [expr {$mode ne "hold_published"}]
-if {$noise} {
-    set half [expr {$vdd / 2.0}]
-    set window [format %.3f [expr {0.6 * $vdd}]]
-    write_text ${mode}_noise.sp "${common}x3 $ports q3 nq3 gq3 gnq3 sram11t_probe
-e3l gnq3 nq3 noise 0 1
-e3r gq3 q3 noise 0 -1
-x4 $ports q4 nq4 gq4 gnq4 sram11t_probe
-e4l gnq4 nq4 noise 0 -1
-e4r gq4 q4 noise 0 1
-vnoise noise 0 0
-.nodeset v(q3)=$vdd v(nq3)=0 v(q4)=0 v(nq4)=$vdd
-.control
-set num_threads=1
-dc vnoise 0 $window 0.01
-meas dc coarse_q1 when v(q3)=$half fall=1
-meas dc coarse_q0 when v(q4)=$half rise=1
-let last = min(max(coarse_q1, coarse_q0) + 0.02, $window)
-dc vnoise 0 \$&last 0.001
-meas dc flip_q1 when v(q3)=$half fall=1
-meas dc flip_q0 when v(q4)=$half rise=1
-.endc
-.end
-"
-    set output [run_ngspice ${mode}_noise.sp]
-}
 
 # FIGURES
 if {[catch {exec python3 [file join $bench_dir butterfly.py] left.txt right.txt 2>@1} geometry]} {
@@ -94,15 +66,89 @@ if {![regexp -line {^lost = (none|q1|q0|both)$} $geometry -> lost]} {
     fail "butterfly.py printed no lost state"
 }
 puts "# lost state: $lost"
+puts "# lobes [dict get $lobes lobe_q1_mv] and [dict get $lobes lobe_q0_mv] mV"
 figure snm_mv $snm
-if {$noise} {
-    if {[catch {parse_values $output {flip_q1 flip_q0}} flips]} {
-        fail "noise search: $flips"
-    }
-    set flip [expr {1000.0 * min([dict get $flips flip_q1], [dict get $flips flip_q0])}]
-    if {[catch {xcheck_ratio $snm $flip} ratio]} {
-        fail "noise search: $ratio"
-    }
-    puts "# lobes [dict get $lobes lobe_q1_mv] and [dict get $lobes lobe_q0_mv] mV, flips [dict get $flips flip_q1] and [dict get $flips flip_q0] V"
-    figure xcheck_ratio [format %.4f $ratio]
+
+# NOISE SEARCH
+# A lobe of falling transfer curves holds no square wider than VDD/2, so
+# the search window ends a little past it. Every step after a flip needs gmin
+# stepping under the kit's HSPICE-compatible mode, so a 10 mV sweep finds
+# where each flip lies (its coarse steps can flip a few mV early), and the
+# 1 mV sweep that is read runs from the stored state 30 mV below that flip
+# to 20 mV past it. The two sweeps run as two decks, because a second .dc
+# in one run can start from the flipped end of the first one.
+# Outside HSPICE-compatible mode a 1 mV sweep from zero noise was seen to
+# drop the stored state at its second point, so it starts near the flip and
+# a flip away from the coarse one fails. A lost state has nothing to flip, so
+# its run prints no ratio and the cross-check row fails for want of a
+# figure.
+if {$mode eq "hold_published" || $check eq "geometry"} {
+    exit 0
 }
+if {$lost ne "none"} {
+    puts "# no noise search: lost state $lost"
+    exit 0
+}
+set half [expr {$vdd / 2.0}]
+set window [format %.3f [expr {0.6 * $vdd}]]
+# One copy a deck: gmin stepping at the flip of one copy re-solves the
+# whole circuit and was seen to throw a second copy in the same deck into
+# its other state 27 mV before its own flip (read, tt -40 C, a mismatch
+# sample).
+set copies {
+    q1 {sign 1 nodeset "v(q)=VDD v(nq)=0" edge fall}
+    q0 {sign -1 nodeset "v(q)=0 v(nq)=VDD" edge rise}
+}
+proc noise_copy {ports vdd sign nodeset} {
+    return "x3 $ports q nq gq gnq sram11t_probe
+e3l gnq nq noise 0 $sign
+e3r gq q noise 0 [expr {-$sign}]
+vnoise noise 0 0
+.nodeset [string map [list VDD $vdd] $nodeset]
+"
+}
+set flips [dict create]
+dict for {state copy} $copies {
+    set noise_copy [noise_copy $ports $vdd [dict get $copy sign] [dict get $copy nodeset]]
+    set edge [dict get $copy edge]
+    write_text ${mode}_coarse_$state.sp "${common}${noise_copy}.control
+set num_threads=1
+dc vnoise 0 $window 0.01
+meas dc coarse when v(q)=$half $edge=1
+.endc
+.end
+"
+    if {[catch {parse_values [run_ngspice ${mode}_coarse_$state.sp] {coarse}} coarse]} {
+        fail "coarse noise search of $state: $coarse"
+    }
+    set coarse [dict get $coarse coarse]
+    set first [format %.3f [expr {max($coarse - 0.03, 0)}]]
+    set last [format %.3f [expr {min($coarse + 0.02, $window)}]]
+    write_text ${mode}_noise_$state.sp "${common}${noise_copy}.control
+set num_threads=1
+dc vnoise $first $last 0.001
+let start = v(q)\[0\]
+print start
+meas dc flip when v(q)=$half $edge=1
+.endc
+.end
+"
+    set output [run_ngspice ${mode}_noise_$state.sp]
+    if {[catch {parse_values $output {flip start}} fine]} {
+        fail "noise search of $state: $fine"
+    }
+    set start [dict get $fine start]
+    if {($state eq "q1" && $start <= $half) || ($state eq "q0" && $start >= $half)} {
+        fail "the noise search of $state did not start from the stored state: Q = $start V at $first V of noise"
+    }
+    if {abs([dict get $fine flip] - $coarse) > 0.015} {
+        fail "the 1 mV noise search flips $state at [dict get $fine flip] V, the 10 mV one at $coarse V"
+    }
+    dict set flips flip_$state [dict get $fine flip]
+}
+set flip [expr {1000.0 * min([dict get $flips flip_q1], [dict get $flips flip_q0])}]
+if {[catch {xcheck_ratio $snm $flip} ratio]} {
+    fail "noise search: $ratio"
+}
+puts "# flips [dict get $flips flip_q1] and [dict get $flips flip_q0] V"
+figure xcheck_ratio [format %.4f $ratio]

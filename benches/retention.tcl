@@ -53,14 +53,11 @@ proc grid {from to step} {
 }
 
 # Near the retention voltage the gain falls to about one and the curves can
-# cross more than three times; such a supply counts as not holding.
+# cross five times. butterfly.py then measures only the lobe beside each
+# stored state, so a supply holds where both of those lobes remain.
 proc margin {supply} {
     global bench_dir
     if {[catch {exec python3 [file join $bench_dir butterfly.py] left_$supply.txt right_$supply.txt 2>@1} geometry]} {
-        if {[regexp {the curves cross (\d+) times} $geometry -> count] && $count > 3} {
-            puts "# at $supply V the curves cross $count times, counted as not holding"
-            return 0
-        }
         fail "butterfly.py at $supply V: $geometry"
     }
     if {[catch {parse_values $geometry {snm_mv}} values]} {

@@ -1,6 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set writes {one zero}
+set bit_lines {one {bl 1 nbl 0} zero {bl 0 nbl 1}}
+
+# Footer levels during a write. With a footer cut both butterfly methods
+# stop at the sweep window, so the cross-check runs on the uncut set, both
+# footers on. No write driver produces it.
+set footer_levels {
+    library {one {lw 0 rw 1} zero {lw 1 rw 0}}
+    uncut   {one {lw 1 rw 1} zero {lw 1 rw 1}}
+}
+set prefixes {library {} uncut uncut_}  ;# of files and figures
 set wl_cap 2.5
 set bisection_steps 12
 set resolution 1e-3
@@ -9,6 +19,7 @@ set column_switch 100e-12
 set wl_start 300e-12
 set settle 4e-9
 set coarse_step 0.01               ;# V, noise sweep before the 1 mV one
+set jump 0.15                      ;# V, node move in one noise step that ends a state
 
 # DECISION
 # A write is decided from Q at the end of the settling time, strictly past
@@ -116,41 +127,60 @@ proc worse_level {levels} {
 }
 
 # Noise search vectors: rows of "noise v(q) v(nq)" in the order swept, from
-# the top of the window down. The old state needs both nodes on its side of
-# VDD/2: with a footer cut, noise on the gates alone can lift one node while
-# the other never follows. Returns the noise at which the old state stops
-# existing, the top of the window when it never exists there, or the last
-# noise swept when it never stops.
+# the top of the window down, following the state that the old data leads
+# to. The written cell is bistable where that state ends in a jump to
+# another one, and the noise halfway across the jump is returned, with the
+# last row on the followed state, as the geometric neck is where a second
+# state first appears. The old data is read from the node on the high bit
+# line, Q for write 1 and NQ for write 0, because the access device on the
+# low bit line holds the other node below VDD/2 in every state; that node
+# strictly past VDD/2 is the new data, as in the write's decision. Where
+# the top of the window already holds the new data, no noise in the window
+# keeps the old state: capped at the top, whatever jumps follow between
+# new-data states (with a footer cut the sweep meets such a fold near
+# 1.5 V). Without a jump one state holds over the whole window: capped at
+# the top where it ends on the new data, or the bottom of the window
+# (floor) where the old data outlives the sweep.
 proc noise_restore {rows write vdd} {
     set half [expr {$vdd / 2.0}]
-    set old_high [expr {$write eq "zero"}]
+    set column [expr {$write eq "one" ? 1 : 2}]
+    if {![llength $rows]} {
+        error "empty noise sweep"
+    }
+    if {[lindex $rows 0 $column] > $half} {
+        return [dict create noise [lindex $rows 0 0] capped 1 floor 0]
+    }
+    set end [state_end $rows]
+    if {$end ne ""} {
+        return [dict merge $end {capped 0 floor 0}]
+    }
+    if {[lindex $rows end $column] > $half} {
+        return [dict create noise [lindex $rows 0 0] capped 1 floor 0]
+    }
+    return [dict create noise [lindex $rows end 0] capped 0 floor 1]
+}
+
+# The first jump of a swept state: the noise halfway across it and the last
+# row before it, or "" where the state holds over every row. The fine
+# search starts on the followed state, which may lie past VDD/2 already, so
+# it reads the jump alone.
+proc state_end {rows} {
     set previous {}
     foreach row $rows {
-        lassign $row noise q nq
-        if {$old_high} {
-            set old [expr {$q > $half && $nq < $half}]
-        } else {
-            set old [expr {$q < $half && $nq > $half}]
-        }
-        if {$previous eq ""} {
-            if {!$old} {
-                return [dict create noise $noise capped 1 floor 0]
+        if {$previous ne ""} {
+            set move [expr {max(abs([lindex $row 1] - [lindex $previous 1]), abs([lindex $row 2] - [lindex $previous 2]))}]
+            if {$move > $::jump} {
+                set noise [expr {([lindex $previous 0] + [lindex $row 0]) / 2.0}]
+                return [dict create noise $noise last $previous]
             }
-        } elseif {!$old} {
-            lassign $previous noise_before q_before nq_before
-            if {($q > $half) != ($q_before > $half)} {
-                set fraction [expr {($half - $q_before) / ($q - $q_before)}]
-            } else {
-                set fraction [expr {($half - $nq_before) / ($nq - $nq_before)}]
-            }
-            return [dict create noise [expr {$noise_before + $fraction * ($noise - $noise_before)}] capped 0 floor 0]
         }
         set previous $row
     }
-    if {$previous eq ""} {
-        error "empty noise sweep"
-    }
-    return [dict create noise [lindex $previous 0] capped 0 floor 1]
+    return ""
+}
+
+proc fine_within {fine coarse} {
+    return [expr {abs($fine - $coarse) <= $::coarse_step + 1e-9}]
 }
 
 # wrdata of two vectors writes "sweep q sweep nq" on each line
@@ -175,45 +205,94 @@ proc read_rows {path} {
     return $rows
 }
 
-# Butterfly figures from the margins of both writes by both methods, each a
-# dict of margin_mv and capped. Returns the lines to print.
-proc butterfly_lines {geometric noise vdd} {
-    set window [expr {1000.0 * $vdd}]
+# BUTTERFLY FIGURES
+# Margins of both writes by one method, each a dict of margin_mv and
+# capped. A capped margin counts as the window, negative where the old
+# state outlives the sweep.
+proc margin_value {margin vdd} {
+    set value [dict get $margin margin_mv]
+    if {[dict get $margin capped]} {
+        return [expr {$value < 0 ? -1000.0 * $vdd : 1000.0 * $vdd}]
+    }
+    return $value
+}
+
+# Comment lines naming the capped writes of each method given
+proc capped_lines {label margins_by_method} {
     set lines {}
-    set worse [dict create]
-    foreach {method margins} [list geometric $geometric noise $noise] {
-        set least {}
-        set capped_writes {}
-        foreach write {one zero} {
-            set margin [dict get $margins $write]
-            if {[dict get $margin capped]} {
-                lappend capped_writes $write
-                set value $window
-            } else {
-                set value [dict get $margin margin_mv]
-            }
-            if {$least eq "" || $value < [lindex $least 0]} {
-                set least [list $value [dict get $margin capped]]
-            }
-        }
+    foreach {method margins} $margins_by_method {
+        set capped_writes [lmap write {one zero} {
+            if {[dict get $margins $write capped]} {set write} else continue
+        }]
         if {[llength $capped_writes]} {
-            lappend lines "# $method write butterfly of write [join $capped_writes { and }]:"
+            lappend lines "# ${label}$method write butterfly of write [join $capped_writes { and }]:"
             lappend lines "# capped at the sweep window"
         }
-        dict set worse $method $least
     }
-    lassign [dict get $worse geometric] geometric_mv geometric_capped
-    lassign [dict get $worse noise] noise_mv noise_capped
-    if {$geometric_capped && $noise_capped} {
-        set ratio 1.0
-    } else {
-        if {abs($noise_mv) < 1e-9} {
-            error "the noise search restored the old state at zero noise"
+    return $lines
+}
+
+# The write of least geometric margin. On a tie the one of lower noise is
+# taken.
+proc worse_write {geometric noise vdd} {
+    set worse {}
+    foreach write {one zero} {
+        set key [list [margin_value [dict get $geometric $write] $vdd] [margin_value [dict get $noise $write] $vdd]]
+        if {$worse eq "" || [lindex $key 0] < [lindex $worse 1 0] ||
+            ([lindex $key 0] == [lindex $worse 1 0] && [lindex $key 1] < [lindex $worse 1 1])} {
+            set worse [list $write $key]
         }
-        set ratio [format %.4f [expr {double($geometric_mv) / $noise_mv}]]
     }
-    lappend lines "butterfly_mv = [format %.1f $geometric_mv]"
+    return [lindex $worse 0]
+}
+
+# Geometric margin over noise of the one write. Two capped values give no
+# ratio, because each only says that the sweep window was reached. With one
+# capped the window stands in for it.
+proc write_xcheck {geometric noise write vdd} {
+    set geometric_margin [dict get $geometric $write]
+    set noise_margin [dict get $noise $write]
+    if {[dict get $geometric_margin capped] && [dict get $noise_margin capped]} {
+        error "write $write: the geometric margin and the noise search both stop at the sweep window, so there is no xcheck_ratio"
+    }
+    set noise_mv [margin_value $noise_margin $vdd]
+    if {abs($noise_mv) < 1e-9} {
+        error "write $write: the noise search restored the old state at zero noise"
+    }
+    return [format %.4f [expr {double([margin_value $geometric_margin $vdd]) / $noise_mv}]]
+}
+
+# Lines of the cross-checked write butterfly, printed with the prefix
+proc butterfly_lines {geometric noise vdd {prefix ""}} {
+    set label [string map {_ " "} $prefix]
+    set lines [capped_lines $label [list geometric $geometric noise $noise]]
+    set write [worse_write $geometric $noise $vdd]
+    set ratio [write_xcheck $geometric $noise $write $vdd]
+    foreach write_name {one zero} {
+        lappend lines [format "# %swrite %s: geometric %.1f mV, noise %.1f mV" $label $write_name \
+            [margin_value [dict get $geometric $write_name] $vdd] [margin_value [dict get $noise $write_name] $vdd]]
+    }
+    foreach {method margins} [list geometric $geometric noise $noise] {
+        if {[dict get $margins $write capped]} {
+            lappend lines "# xcheck_ratio takes the window for the $method margin of write $write"
+        }
+    }
+    lappend lines "${prefix}butterfly_mv = [format %.1f [margin_value [dict get $geometric $write] $vdd]]"
     lappend lines "xcheck_ratio = $ratio"
+    return $lines
+}
+
+# Lines of the library write butterfly. Its margins stop at the sweep
+# window, so its noise search is printed in comments and takes no ratio.
+proc library_butterfly_lines {geometric noise vdd} {
+    set lines [capped_lines "" [list geometric $geometric noise $noise]]
+    foreach write {one zero} {
+        if {![dict get $noise $write capped]} {
+            lappend lines [format "# noise write butterfly of write %s: %.1f mV" $write [dict get $noise $write margin_mv]]
+        }
+    }
+    set least [tcl::mathfunc::min {*}[lmap write {one zero} {margin_value [dict get $geometric $write] $vdd}]]
+    lappend lines "butterfly_mv = [format %.1f $least]"
     return $lines
 }
 
@@ -230,27 +309,32 @@ proc seconds {value} {
     return [format %.6g $value]
 }
 
+# Levels of BL, NBL, LW and RW, 1 for VDD, during one write
+proc line_levels {write footers} {
+    return [dict merge [dict get $::bit_lines $write] [dict get $::footer_levels $footers $write]]
+}
+
+proc file_prefix {footers} {
+    return [dict get $::prefixes $footers]
+}
+
 # Two intact cells, one per write. Each starts in hold with the old state,
 # takes its column lines to the write values, gets a WL pulse and returns
 # to hold to settle. The pulse width is taken between the 50 % points.
-proc transient_circuit {header pulse vdd} {
+proc transient_circuit {header pulse vdd footers} {
     global edge column_switch wl_start settle
     set wl_end [expr {$wl_start + $edge + $pulse}]
     set release [expr {$wl_end + 2 * $edge}]
     set stop [expr {$release + $edge + $settle}]
-    set deck "* sram11t_unit write margin
+    set deck "* sram11t_unit write margin, $footers footers
 .include $header
 .include probe.spice
 vvdd vdd 0 $vdd
 vrbl rbl 0 $vdd
 vrwl rwl 0 0
 "
-    set signals {
-        one  {bl 1 nbl 0 lw 0 rw 1}
-        zero {bl 0 nbl 1 lw 1 rw 0}
-    }
     foreach write {one zero} {
-        dict for {line level} [dict get $signals $write] {
+        dict for {line level} [line_levels $write $footers] {
             if {$level} {
                 append deck "v${line}_$write ${line}_$write 0 $vdd\n"
             } else {
@@ -359,14 +443,19 @@ destroy all
     return $text
 }
 
-# Write-mode curves of the intact cell at WL = VDD (copies 1 to 4) and the
-# noise copies, whose series sources favour the old state (copies 5 and 6).
+# Write-mode curves of the intact cell at WL = VDD (copies 1 to 4, each
+# with one storage node on the same forcing source, so that one sweep gives
+# all four curves) and the noise copies, whose series sources favour the old state (copies 5 and 6).
 # The transfer curves and the noise search run as two decks, because every
 # point of a curve sweep is slow to solve while the noise copies sit in the
 # same circuit.
 # Supplies of a write-mode deck at WL = VDD, and the column lines of each
 # write taken from the rails high and low.
-set write_ports {one "high low rbl low high wl rwl vdd 0" zero "low high rbl high low wl rwl vdd 0"}
+proc write_ports {write footers} {
+    set levels [line_levels $write $footers]
+    lassign [lmap line {bl nbl lw rw} {expr {[dict get $levels $line] ? "high" : "low"}}] bl nbl lw rw
+    return "$bl $nbl rbl $lw $rw wl rwl vdd 0"
+}
 
 proc write_mode_deck {title header vdd} {
     return "* sram11t_unit write butterfly, $title
@@ -381,41 +470,42 @@ vlow low 0 0
 "
 }
 
-proc dc_deck {header vdd part} {
-    set deck [write_mode_deck $part $header $vdd]
-    set ports $::write_ports
-    if {$part eq "curves"} {
-        append deck "x1 [dict get $ports one] q1 nq1 q1 nq1 sram11t_probe
-vforce1 nq1 0 0
-x2 [dict get $ports one] q2 nq2 q2 nq2 sram11t_probe
-vforce2 q2 0 0
-x3 [dict get $ports zero] q3 nq3 q3 nq3 sram11t_probe
-vforce3 nq3 0 0
-x4 [dict get $ports zero] q4 nq4 q4 nq4 sram11t_probe
-vforce4 q4 0 0
+proc curves_deck {header vdd footers} {
+    set deck [write_mode_deck "curves, $footers footers" $header $vdd]
+    set one [write_ports one $footers]
+    set zero [write_ports zero $footers]
+    set prefix [file_prefix $footers]
+    append deck "x1 $one q1 force q1 force sram11t_probe
+x2 $one force nq2 force nq2 sram11t_probe
+x3 $zero q3 force q3 force sram11t_probe
+x4 $zero force nq4 force nq4 sram11t_probe
+vforce force 0 0
 .control
 set num_threads=1
-dc vforce1 0 $vdd 0.002
-wrdata left_one.txt v(q1)
-dc vforce2 0 $vdd 0.002
-wrdata right_one.txt v(nq2)
-dc vforce3 0 $vdd 0.002
-wrdata left_zero.txt v(q3)
-dc vforce4 0 $vdd 0.002
-wrdata right_zero.txt v(nq4)
+dc vforce 0 $vdd 0.002
+wrdata ${prefix}left_one.txt v(q1)
+wrdata ${prefix}right_one.txt v(nq2)
+wrdata ${prefix}left_zero.txt v(q3)
+wrdata ${prefix}right_zero.txt v(nq4)
 .endc
 .end
 "
-        return $deck
-    }
-    append deck "x5 [dict get $ports one] q5 nq5 gq5 gnq5 sram11t_probe
-e5l gnq5 nq5 noise 0 1
-e5r gq5 q5 noise 0 -1
-x6 [dict get $ports zero] q6 nq6 gq6 gnq6 sram11t_probe
-e6l gnq6 nq6 noise 0 -1
-e6r gq6 q6 noise 0 1
+    return $deck
+}
+
+# The noise copy of one write, in a deck of its own: gmin stepping at a
+# jump of one copy re-solves the whole circuit and can throw a second copy
+# in the same deck into its other state.
+proc noise_deck {header vdd write footers} {
+    set deck [write_mode_deck "noise search of write $write, $footers footers" $header $vdd]
+    set ports [write_ports $write $footers]
+    set sign [expr {$write eq "one" ? 1 : -1}]
+    set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
+    append deck "x1 $ports q nq gq gnq sram11t_probe
+el gnq nq noise 0 $sign
+er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
-.nodeset v(q5)=0 v(nq5)=$vdd v(q6)=$vdd v(nq6)=0
+.nodeset $old
 "
     # Sweeping up from zero would follow the written state past the point
     # where the old one appears, so the sweep runs down from the window's
@@ -427,8 +517,7 @@ vnoise noise 0 0
     append deck ".control
 set num_threads=1
 dc vnoise $vdd -$vdd -$::coarse_step
-wrdata noise_one.txt v(q5) v(nq5)
-wrdata noise_zero.txt v(q6) v(nq6)
+wrdata [file_prefix $footers]noise_$write.txt v(q) v(nq)
 .endc
 .end
 "
@@ -437,11 +526,12 @@ wrdata noise_zero.txt v(q6) v(nq6)
 
 # The 1 mV sweep of one write's noise copy across the coarse step in which
 # its old state vanished, again from the old state at the top.
-proc fine_deck {header vdd write top bottom} {
-    set ports [dict get $::write_ports $write]
+proc fine_deck {header vdd write last bottom footers} {
+    set ports [write_ports $write $footers]
     set sign [expr {$write eq "one" ? 1 : -1}]
-    set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
-    return "[write_mode_deck "fine noise search of write $write" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
+    lassign $last top q nq
+    set old "v(q)=$q v(nq)=$nq"
+    return "[write_mode_deck "fine noise search of write $write, $footers footers" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
 el gnq nq noise 0 $sign
 er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
@@ -449,16 +539,16 @@ vnoise noise 0 0
 .control
 set num_threads=1
 dc vnoise $top $bottom -0.001
-wrdata fine_$write.txt v(q) v(nq)
+wrdata [file_prefix $footers]fine_$write.txt v(q) v(nq)
 .endc
 .end
 "
 }
 
-proc run_butterfly {write} {
+proc run_butterfly {write {prefix ""}} {
     global bench_dir
     set name [dict get {one q1 zero q0} $write]
-    if {[catch {exec python3 [file join $bench_dir butterfly.py] --write $name left_$write.txt right_$write.txt 2>@1} output]} {
+    if {[catch {exec python3 [file join $bench_dir butterfly.py] --write $name ${prefix}left_$write.txt ${prefix}right_$write.txt 2>@1} output]} {
         error "butterfly.py --write $name: $output"
     }
     if {[catch {parse_butterfly $output} values]} {
@@ -481,36 +571,34 @@ proc write_pulse {} {
     return $pulse
 }
 
-proc main {} {
+# Bisection of the WL level under one footer set. Prints its comment
+# lines and returns the worse lowest level and the slower delay.
+proc write_margin {header pulse vdd footers} {
     global writes wl_cap resolution bisection_steps
-    set context [prepare_bench]
-    set pulse [write_pulse]
-    set vdd [dict get $context vdd]
-    set header [dict get $context header]
+    set prefix [file_prefix $footers]
+    set label [string map {_ " "} $prefix]
 
-    # WRITE MARGIN
-    set circuit [transient_circuit $header $pulse $vdd]
-    write_text write_margin.sp "[dict get $circuit text][bisection_control $pulse [dict get $circuit stop] $vdd]"
-    set output [run_ngspice write_margin.sp]
+    set circuit [transient_circuit $header $pulse $vdd $footers]
+    write_text ${prefix}write_margin.sp "[dict get $circuit text][bisection_control $pulse [dict get $circuit stop] $vdd]"
+    set output [run_ngspice ${prefix}write_margin.sp]
     if {[catch {parse_trials $output} parsed]} {
-        fail "write margin: $parsed"
+        fail "${label}write margin: $parsed"
     }
     if {[catch {check_trials [dict get $parsed trials] [expr {$bisection_steps + 2}]} message]} {
-        fail "write margin: $message"
+        fail "${label}write margin: $message"
     }
     set levels [dict create]
     foreach write $writes {
         if {[catch {lowest_level [dict get $parsed trials] $write $vdd $wl_cap $resolution} result]} {
-            fail $result
+            fail "${label}write margin: $result"
         }
         dict set levels $write [dict get $result level]
         switch [dict get $result state] {
-            capped {puts "# write $write fails even at WL = $wl_cap V"}
-            at_zero {puts "# write $write writes at WL = 0 V"}
+            capped {puts "# ${label}write $write fails even at WL = $wl_cap V"}
+            at_zero {puts "# ${label}write $write writes at WL = 0 V"}
         }
     }
-    puts "# lowest WL level: write 0 [format %.4f [dict get $levels zero]] V, write 1 [format %.4f [dict get $levels one]] V"
-    figure wm_mv [format %.1f [expr {1000.0 * ($vdd - [worse_level $levels])}]]
+    puts "# ${label}lowest WL level: write 0 [format %.4f [dict get $levels zero]] V, write 1 [format %.4f [dict get $levels one]] V"
 
     # DELAY
     set delays [dict get $parsed delays]
@@ -518,62 +606,113 @@ proc main {} {
     set slowest {}
     foreach write $writes {
         if {![dict exists $delays $write]} {
-            fail "no delay line for write $write"
+            fail "no delay line for ${label}write $write"
         }
         set first [lsearch -inline -index 1 [dict get $parsed trials] $write]
         set wrote [written $write [lindex $first 3] $vdd]
         set delay [dict get $delays $write]
         if {$wrote != ($delay ne "none")} {
-            fail "delay of write $write disagrees with its trial at VDD"
+            fail "delay of ${label}write $write disagrees with its trial at VDD"
         }
         if {$delay eq "none"} {
-            puts "# write $write does not write at WL = VDD, so its delay is the window"
+            puts "# ${label}write $write does not write at WL = VDD, so its delay is the window"
             set delay $window
         }
         if {$slowest eq "" || $delay > $slowest} {
             set slowest $delay
         }
     }
-    figure delay_ps [format %.1f [expr {1e12 * $slowest}]]
+    return [dict create level [worse_level $levels] delay $slowest]
+}
 
-    # WRITE BUTTERFLY
-    foreach part {curves noise} {
-        write_text write_$part.sp [dc_deck $header $vdd $part]
-        run_ngspice write_$part.sp
+# Write-mode curves and noise search under one footer set. Returns the
+# geometric and noise margins of both writes.
+proc write_butterfly {header vdd footers} {
+    global writes
+    set prefix [file_prefix $footers]
+    set label [string map {_ " "} $prefix]
+
+    write_text ${prefix}write_curves.sp [curves_deck $header $vdd $footers]
+    run_ngspice ${prefix}write_curves.sp
+    foreach write $writes {
+        write_text ${prefix}noise_$write.sp [noise_deck $header $vdd $write $footers]
+        run_ngspice ${prefix}noise_$write.sp
     }
     set geometric [dict create]
     set noise [dict create]
     foreach write $writes {
-        if {[catch {run_butterfly $write} values]} {
-            fail $values
+        if {[catch {run_butterfly $write $prefix} values]} {
+            fail "${label}write butterfly: $values"
         }
         dict set geometric $write $values
-        if {[catch {noise_restore [read_rows noise_$write.txt] $write $vdd} restored]} {
-            fail "noise search: $restored"
+        if {[catch {noise_restore [read_rows ${prefix}noise_$write.txt] $write $vdd} restored]} {
+            fail "${label}noise search: $restored"
         }
+
+        # The fine sweep starts from the last coarse point on the followed
+        # state, with that point's nodes as the starting guess, because the
+        # old data alone can lead ngspice to another state where the cell is
+        # bistable. A result outside the coarse step is refused.
         if {![dict get $restored capped] && ![dict get $restored floor]} {
-            set top [format %.3f [expr {min($vdd, [dict get $restored noise] + $::coarse_step)}]]
-            set bottom [format %.3f [expr {[dict get $restored noise] - $::coarse_step}]]
-            write_text fine_$write.sp [fine_deck $header $vdd $write $top $bottom]
-            run_ngspice fine_$write.sp
-            if {[catch {noise_restore [read_rows fine_$write.txt] $write $vdd} restored]} {
-                fail "fine noise search: $restored"
+            set coarse [dict get $restored noise]
+            set last [dict get $restored last]
+            set bottom [format %.3f [expr {[lindex $last 0] - 2 * $::coarse_step}]]
+            write_text ${prefix}fine_$write.sp [fine_deck $header $vdd $write $last $bottom $footers]
+            run_ngspice ${prefix}fine_$write.sp
+            if {[catch {state_end [read_rows ${prefix}fine_$write.txt]} end]} {
+                fail "${label}fine noise search: $end"
             }
-            if {[dict get $restored capped] || [dict get $restored floor]} {
-                fail "the fine noise search of write $write did not bracket the coarse one"
+            if {$end eq ""} {
+                fail "the fine noise search of ${label}write $write did not bracket the coarse one"
+            }
+            set restored [dict merge $end {capped 0 floor 0}]
+            if {![fine_within [dict get $restored noise] $coarse]} {
+                fail "the fine noise search of ${label}write $write ends at [format %.4f [dict get $restored noise]] V, the coarse one at [format %.4f $coarse] V"
             }
         }
+
+        # An old state that outlives the sweep is capped at the bottom of
+        # the window, as one absent at its top is capped there.
         if {[dict get $restored floor]} {
-            puts "# noise search: the old state of write $write survives the whole sweep"
+            puts "# ${label}noise search: the old state of write $write survives the whole sweep"
         }
-        dict set noise $write [dict create margin_mv [expr {1000.0 * [dict get $restored noise]}] capped [dict get $restored capped]]
+        set capped [expr {[dict get $restored capped] || [dict get $restored floor]}]
+        dict set noise $write [dict create margin_mv [expr {1000.0 * [dict get $restored noise]}] capped $capped]
     }
-    if {[catch {butterfly_lines $geometric $noise $vdd} lines]} {
-        fail $lines
+    return [dict create geometric $geometric noise $noise]
+}
+
+# Without an argument the whole bench runs. With margin it stops after the
+# library write's bisection, for the sizing sweep.
+proc main {arguments} {
+    if {$arguments ni {{} margin}} {
+        fail "unknown argument '$arguments', expected none or margin"
+    }
+    set context [prepare_bench]
+    set pulse [write_pulse]
+    set vdd [dict get $context vdd]
+    set header [dict get $context header]
+
+    # LIBRARY WRITE
+    set library [write_margin $header $pulse $vdd library]
+    figure wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $library level])}]]
+    figure delay_ps [format %.1f [expr {1e12 * [dict get $library delay]}]]
+    if {$arguments eq "margin"} {
+        return
+    }
+    set margins [write_butterfly $header $vdd library]
+    puts [join [library_butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd] \n]
+
+    # UNCUT WRITE
+    set uncut [write_margin $header $pulse $vdd uncut]
+    figure uncut_wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $uncut level])}]]
+    set margins [write_butterfly $header $vdd uncut]
+    if {[catch {butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd uncut_} lines]} {
+        fail "uncut $lines"
     }
     puts [join $lines \n]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    main
+    main $argv
 }

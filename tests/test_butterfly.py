@@ -26,6 +26,12 @@ def step(trip=VDD / 2):
     return lambda v_in: np.where(v_in < trip, VDD, 0.0)
 
 
+def shelf(first=0.5, second=1.3, gain=12.0):
+    # Two falling steps with a plateau at VDD/2 between them, as a half-selected
+    # inverter whose output the access device holds up.
+    return lambda v_in: VDD / 4 * (2 - np.tanh(gain * (v_in - first)) - np.tanh(gain * (v_in - second)))
+
+
 def sweep(transfer, points=361):
     v_in = np.linspace(0.0, VDD, points)
     return np.column_stack([v_in, transfer(v_in)])
@@ -49,12 +55,16 @@ def parse(stdout):
 
 # SECOND METHOD
 
-def state_count(left, right, noise, against):
+def fixed_points(left, right, noise, against):
     # Loop Q = left(NQ + n), NQ = right(Q - n), with n > 0 working against Q=1.
     shift = noise if against == "q1" else -noise
     nq = np.linspace(-0.2, VDD + 0.2, 40001)
     residue = right(left(nq + shift) - shift) - nq
-    return int(np.count_nonzero(np.diff(np.sign(residue))))
+    return nq[np.flatnonzero(np.diff(np.sign(residue)))]
+
+
+def state_count(left, right, noise, against):
+    return len(fixed_points(left, right, noise, against))
 
 
 def flip_noise(left, right, against):
@@ -68,6 +78,43 @@ def flip_noise(left, right, against):
         else:
             high = middle
     return (low + high) / 2
+
+
+def outer_flip_noise(left, right, against):
+    # Noise at which the stable point nearest the attacked state's end of NQ
+    # disappears. Until then it lies short of the saddle beside it at zero
+    # noise, and after it the nearest point is a state further in.
+    points = fixed_points(left, right, 0.0, against)
+    end, saddle = (0, points[1]) if against == "q1" else (-1, points[-2])
+
+    def held(noise):
+        nearest = fixed_points(left, right, noise, against)[end]
+        return nearest < saddle if against == "q1" else nearest > saddle
+
+    low, high = 0.0, VDD / 2
+    assert held(low) and not held(high)
+    while high - low > 1e-6:
+        middle = (low + high) / 2
+        if held(middle):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def bistable_onset(left, right):
+    # Least noise of either sign at which the loop has three solutions,
+    # first on a 5 mV grid and then on a 0.5 mV grid below it.
+    nq = np.linspace(-3.0, 5.0, 200001)
+
+    def bistable(noise):
+        return any(np.count_nonzero(np.diff(np.sign(right(left(nq + shift) - shift) - nq))) >= 3
+                   for shift in (noise, -noise))
+
+    coarse = next((noise for noise in np.arange(0.005, VDD, 0.005) if bistable(noise)), None)
+    if coarse is None:
+        raise AssertionError("no bistable noise within VDD")
+    return next(noise for noise in np.arange(coarse - 0.005, coarse + 0.0005, 0.0005) if bistable(noise))
 
 
 def restore_noise(left, right, old):
@@ -155,10 +202,151 @@ class Lobes(unittest.TestCase):
 
     def test_crossing_count_limits(self):
         grid = np.linspace(-1.0, 1.0, 9)
-        for gap in ([0.1, 0.2, 0.3, 0.2, 0.1, 0.2, 0.3, 0.2, 0.1],
-                    [-0.1, 0.2, -0.3, 0.2, -0.1, 0.2, -0.3, 0.2, -0.1]):
-            with self.subTest(gap=gap), self.assertRaises(butterfly.CurveError):
-                butterfly.hold_margins(grid, np.array(gap))
+        with self.assertRaises(butterfly.CurveError):
+            butterfly.hold_margins(grid, np.array([0.1, 0.2, 0.3, 0.2, 0.1, 0.2, 0.3, 0.2, 0.1]))
+
+        # Eight crossings give the lobes beside the outer two. The region
+        # beside the last has the Q=1 sign, so Q=0 has no lobe.
+        result = butterfly.hold_margins(grid, np.array([-0.1, 0.2, -0.3, 0.2, -0.1, 0.2, -0.3, 0.2, -0.1]))
+        self.assertEqual(result["crossings"], 8)
+        self.assertAlmostEqual(result["q1"], 0.2 / np.sqrt(2))
+        self.assertEqual((result["q0"], result["lost"]), (0.0, "q0"))
+
+    def test_inner_lenses_count_for_neither_state(self):
+        grid = np.linspace(-1.0, 1.0, 9)
+        result = butterfly.hold_margins(grid, np.array([-0.1, 0.2, -0.6, 0.7, -0.7, 0.6, -0.3, 0.1, 0.2]))
+        self.assertEqual(result["crossings"], 7)
+        self.assertAlmostEqual(result["q1"], 0.2 / np.sqrt(2))
+        self.assertAlmostEqual(result["q0"], 0.3 / np.sqrt(2))
+        self.assertEqual((result["snm"], result["lost"]), (result["q1"], "none"))
+
+    def test_touch_splits_a_lobe(self):
+        # The part beside the stored state counts, up to the touch.
+        grid = np.linspace(-1.0, 1.0, 10)
+        result = butterfly.hold_margins(grid, np.array([-0.2, 0.5, 0.3, 0.0, 0.6, 0.2, -0.4, -0.7, -0.3, 0.2]))
+        self.assertEqual(result["crossings"], 4)
+        self.assertAlmostEqual(result["q1"], 0.5 / np.sqrt(2))
+        self.assertAlmostEqual(result["q0"], 0.7 / np.sqrt(2))
+
+    def test_outer_lobe_closed_to_a_touch_gives_zero(self):
+        grid = np.linspace(-1.0, 1.0, 9)
+        result = butterfly.hold_margins(grid, np.array([-0.3, 0.0, -0.4, -0.2, 0.5, 0.2, -0.6, -0.3, 0.2]))
+        self.assertEqual(result["crossings"], 4)
+        self.assertAlmostEqual(result["q0"], 0.6 / np.sqrt(2))
+        self.assertEqual((result["q1"], result["snm"], result["lost"]), (0.0, 0.0, "q1"))
+
+        mirrored = butterfly.hold_margins(grid, -np.array([0.2, -0.3, -0.6, 0.2, 0.5, -0.2, -0.4, 0.0, -0.3]))
+        self.assertAlmostEqual(mirrored["q1"], 0.6 / np.sqrt(2))
+        self.assertEqual((mirrored["q0"], mirrored["lost"]), (0.0, "q0"))
+
+    def test_lens_beside_diagonal_point_is_no_lobe(self):
+        # Three crossings whose first lies on the diagonal, a third state beside the Q=0 lobe.
+        grid = np.linspace(-1.0, 1.0, 9)
+        result = butterfly.hold_margins(grid, np.array([-0.3, -0.6, -0.4, -0.2, 0.0, 0.3, -0.2, -0.5, 0.1]))
+        self.assertEqual(result["crossings"], 3)
+        self.assertAlmostEqual(result["q0"], 0.5 / np.sqrt(2))
+        self.assertEqual((result["q1"], result["lost"]), (0.0, "q1"))
+
+
+# HALF-SELECT
+
+class FiveCrossings(unittest.TestCase):
+    def test_symmetric_shelves(self):
+        result = butterfly.lobes(sweep(shelf()), sweep(shelf()))
+        self.assertEqual((result["crossings"], result["lost"]), (5, "none"))
+        self.assertAlmostEqual(result["q1"], result["q0"], places=9)
+        self.assertAlmostEqual(result["q1"], 0.3323, delta=0.0005)
+
+    def test_unequal_outer_lobes_in_both_orders(self):
+        # An early first step on LEFT lets a small rise of NQ pull Q to the plateau.
+        weak, strong = sweep(shelf(first=0.3)), sweep(shelf())
+        direct = butterfly.lobes(weak, strong)
+        self.assertEqual(direct["crossings"], 5)
+        self.assertLess(direct["q1"], direct["q0"] - 0.1)
+        self.assertEqual((direct["snm"], direct["lost"]), (direct["q1"], "none"))
+
+        swapped = butterfly.lobes(strong, weak)
+        self.assertLess(swapped["q0"], swapped["q1"] - 0.1)
+        self.assertEqual(swapped["snm"], swapped["q0"])
+        self.assertAlmostEqual(swapped["q0"], direct["q1"], places=9)
+        self.assertAlmostEqual(swapped["q1"], direct["q0"], places=9)
+
+    def test_inner_lens_wider_than_outer_lobe(self):
+        # A lens of the Q=0 sign, about 353 mV, lies between the Q=1 saddle and
+        # the third state, wider than the Q=0 lobe of about 243 mV.
+        result = butterfly.lobes(sweep(shelf(first=0.1, second=1.45)), sweep(shelf()))
+        self.assertEqual(result["crossings"], 5)
+        self.assertAlmostEqual(result["q0"], 0.2430, delta=0.0005)
+        self.assertAlmostEqual(result["q1"], 0.0525, delta=0.0005)
+
+    def test_outer_lobes_match_noise_flip(self):
+        pairs = [(shelf(first=0.3), shelf()), (shelf(first=0.1, second=1.45), shelf())]
+        for left, right in pairs:
+            result = butterfly.lobes(sweep(left), sweep(right))
+            for state in ("q1", "q0"):
+                with self.subTest(state=state, q1=result["q1"]):
+                    self.assertEqual(state_count(left, right, 0.0, state), 5)
+                    flip = outer_flip_noise(left, right, state)
+                    self.assertAlmostEqual(result[state], flip, delta=0.02 * flip)
+
+    def test_outer_lobe_just_open_and_gone(self):
+        result = butterfly.lobes(sweep(shelf(first=0.1)), sweep(shelf()))
+        self.assertEqual((result["crossings"], result["lost"]), (5, "none"))
+        self.assertAlmostEqual(result["q1"], 0.0525, delta=0.0005)
+
+        # With the first step at 0 V the Q=1 state is gone and the first
+        # crossing is the third state, with NQ about 60 uV above Q.
+        weak, strong = sweep(shelf(first=0.0)), sweep(shelf())
+        result = butterfly.lobes(weak, strong)
+        self.assertEqual(result["crossings"], 3)
+        self.assertEqual((result["q1"], result["snm"], result["lost"]), (0.0, 0.0, "q1"))
+        self.assertAlmostEqual(result["q0"], 0.3323, delta=0.0005)
+
+        result = butterfly.lobes(strong, weak)
+        self.assertEqual((result["q0"], result["snm"], result["lost"]), (0.0, 0.0, "q0"))
+        self.assertAlmostEqual(result["q1"], 0.3323, delta=0.0005)
+
+
+# RAIL OVERSHOOT
+
+class Overshoot(unittest.TestCase):
+    def setUp(self):
+        self.left, self.right = sweep(inverter(), 901), sweep(inverter(), 901)
+        self.plain = butterfly.lobes(self.left, self.right)
+
+    def moved(self, curve, index, level):
+        curve = curve.copy()
+        curve[index, 1] = level
+        return curve
+
+    def test_either_curve_past_either_rail(self):
+        # One output 0.16 mV past a rail puts the stable point beside it outside the sweep.
+        cases = {"LEFT above VDD": (self.moved(self.left, 0, VDD + 0.00016), self.right),
+                 "RIGHT below 0": (self.left, self.moved(self.right, -1, -0.00016)),
+                 "RIGHT above VDD": (self.left, self.moved(self.right, 0, VDD + 0.00016)),
+                 "LEFT below 0": (self.moved(self.left, -1, -0.00016), self.right)}
+        for name, (left, right) in cases.items():
+            with self.subTest(case=name):
+                result = butterfly.lobes(left, right)
+                self.assertEqual((result["crossings"], result["lost"]), (3, "none"))
+                for state in ("q1", "q0"):
+                    self.assertAlmostEqual(result[state], self.plain[state], delta=1e-6)
+
+    def test_overshoot_limit_is_one_step(self):
+        inside = butterfly.lobes(self.moved(self.left, 0, VDD + 0.0019), self.right)
+        self.assertEqual(inside["lost"], "none")
+        with self.assertRaisesRegex(butterfly.CurveError, "LEFT: output .* a step past the input sweep of RIGHT"):
+            butterfly.lobes(self.moved(self.left, 0, VDD + 0.0021), self.right)
+        with self.assertRaisesRegex(butterfly.CurveError, "RIGHT: output .* LEFT"):
+            butterfly.lobes(self.left, self.moved(self.right, -1, -0.0021))
+
+    def test_flat_end_finds_no_lost_state(self):
+        # The weak curve gets a flat piece at the lost state's end, and no crossing appears on it.
+        weak = sweep(inverter(scale=0.4), 901)
+        result = butterfly.lobes(weak, self.moved(self.right, -1, -0.00016))
+        self.assertEqual((result["q1"], result["lost"], result["crossings"]), (0.0, "q1", 1))
+        result = butterfly.lobes(self.moved(self.left, -1, -0.00016), weak)
+        self.assertEqual((result["q0"], result["lost"], result["crossings"]), (0.0, "q0", 1))
 
 
 # WRITE
@@ -177,21 +365,24 @@ class Write(unittest.TestCase):
         self.assertGreater(result["margin"], 0.0)
         self.assertAlmostEqual(result["margin"], restore, delta=0.02 * restore)
 
-    def test_strong_write_is_capped_at_sweep_edge(self):
+    def test_strong_write_neck_is_where_a_second_state_appears(self):
+        # The eye of this pair is widest at the data edge and pinches inside.
         left, right = self.write_pair(0.1)
         result = butterfly.write_margin(sweep(left), sweep(right), "q0")
-        self.assertTrue(result["capped"])
+        self.assertFalse(result["capped"])
+        onset = bistable_onset(left, right)
+        self.assertAlmostEqual(result["margin"], onset, delta=0.002)
 
-        # Square from LEFT's point at NQ = 0 up the diagonal to RIGHT.
-        start = float(left(0.0))
-        low, high = 0.0, VDD
-        while high - low > 1e-7:
-            middle = (low + high) / 2
-            if right(start + middle) > middle:
-                low = middle
-            else:
-                high = middle
-        self.assertAlmostEqual(result["margin"], low, delta=0.01 * low)
+    def test_library_write_is_capped_at_sweep_edge(self):
+        # Write-mode curves of the schematic cell with the footer cut (tt 27 C,
+        # NM1 to NM4 1.00/0.15 um, NA1 NA2 0.42 um), from benches/write.tcl.
+        # The eye widens all the way to the data edge.
+        for write, state in (("one", "q1"), ("zero", "q0")):
+            left = butterfly.read_curve(os.path.join(CASES, f"library_write_tt_27_stack100x015_left_{write}.txt"))
+            right = butterfly.read_curve(os.path.join(CASES, f"library_write_tt_27_stack100x015_right_{write}.txt"))
+            result = butterfly.write_margin(left, right, state)
+            self.assertTrue(result["capped"])
+            self.assertAlmostEqual(result["margin"], 1.56852, delta=1e-4)
 
     def test_bistable_pair_gives_negative_margin(self):
         left, right = sweep(inverter(scale=0.7)), sweep(self.right)
@@ -218,10 +409,97 @@ class Write(unittest.TestCase):
         self.assertAlmostEqual(to_one["margin"], to_zero["margin"], places=12)
         self.assertEqual(to_one["capped"], to_zero["capped"])
 
+    def test_more_than_three_crossings_fail_the_write(self):
+        left = butterfly.read_curve(os.path.join(CASES, "halfselect_sf_125_stack042x015_left.txt"))
+        right = butterfly.read_curve(os.path.join(CASES, "halfselect_sf_125_stack042x015_right.txt"))
+        for written in ("q0", "q1"):
+            with self.subTest(written=written), self.assertRaisesRegex(butterfly.CurveError, "cross 5 times"):
+                butterfly.write_margin(left, right, written)
+
     def test_wrong_direction_fails_the_write(self):
         # This pair holds only Q=0, so writing Q=1 fails outright.
         weak, strong = sweep(inverter(scale=0.45)), sweep(self.right)
         self.assertLess(butterfly.write_margin(weak, strong, "q1")["margin"], 0.0)
+
+
+# SIMULATED CURVES
+# Curves from benches/dc_margin.tcl with the loop broken at the gates, on the
+# schematic cell that sizing/size_cell.tcl generates, 2 mV steps, VDD 1.8 V.
+# stack042x015 has NM1 to NM4 at 0.42/0.15 um, stack042x0935 at 0.42/0.935 um,
+# both with NA1 and NA2 at 0.485/0.15 um and PM1 and PM2 at 0.42/0.15 um.
+# Files named raised are edits of a simulated curve, not simulations. Their
+# first point is set to 1.80016 V, the output reported at input 0 for the
+# extracted cell at fs 125 C, and every other line is the simulated one.
+MEASURED = {
+    # Half-select (WL, LW and RW high, BL and NBL at VDD) at sf 125 C. Five
+    # crossings, outer lobes 66.4 mV, inner lenses 22.1 mV.
+    ("halfselect_sf_125_stack042x015_left.txt", "halfselect_sf_125_stack042x015_right.txt"):
+        ("66.40", "66.40", "66.40", "none"),
+    # Half-select at tt -40 C. Five crossings, outer lobes 85.0 mV, inner lenses 7.65 mV.
+    ("halfselect_tt_m40_stack042x0935_left.txt", "halfselect_tt_m40_stack042x0935_right.txt"):
+        ("85.00", "85.00", "85.00", "none"),
+    # Library hold (LW and RW high) at fs 125 C, as simulated.
+    ("hold_fs_125_stack042x015_left.txt", "hold_fs_125_stack042x015_right.txt"):
+        ("657.28", "657.28", "657.28", "none"),
+    # The same with LEFT raised at input 0, so that the Q=1 stable point lies
+    # past RIGHT's sweep. The script printed 0.00 and lost = q1 before the
+    # curves were given flat ends.
+    ("hold_fs_125_stack042x015_raised_left.txt", "hold_fs_125_stack042x015_right.txt"):
+        ("657.28", "657.28", "657.28", "none"),
+    # The mirror, RIGHT raised at input 0, the Q=0 point past LEFT's sweep.
+    ("hold_fs_125_stack042x015_left.txt", "hold_fs_125_stack042x015_raised_right.txt"):
+        ("657.28", "657.28", "657.28", "none"),
+    # Published hold (RW low) at tt 27 C, one crossing, Q=1 lost.
+    ("hold_published_tt_27_stack042x015_left.txt", "hold_published_tt_27_stack042x015_right.txt"):
+        ("0.00", "0.00", "0.00", "q1"),
+    # The same with LEFT raised at input 0. RIGHT stays at 1.15 V for Q at
+    # VDD, so the flat end past VDD finds no Q=1 state.
+    ("hold_published_tt_27_stack042x015_raised_left.txt", "hold_published_tt_27_stack042x015_right.txt"):
+        ("0.00", "0.00", "0.00", "q1"),
+}
+
+
+class Measured(unittest.TestCase):
+    def test_printed_figures(self):
+        for (left, right), expected in MEASURED.items():
+            with self.subTest(left=left, right=right):
+                done = run(os.path.join(CASES, left), os.path.join(CASES, right))
+                self.assertEqual(done.returncode, 0, done.stderr)
+                values = parse(done.stdout)
+                keys = ("lobe_q1_mv", "lobe_q0_mv", "snm_mv", "lost")
+                self.assertEqual(tuple(values[key] for key in keys), expected)
+
+    def test_halfselect_crossings(self):
+        for name in ("halfselect_sf_125_stack042x015", "halfselect_tt_m40_stack042x0935"):
+            with self.subTest(name=name):
+                left = butterfly.read_curve(os.path.join(CASES, f"{name}_left.txt"))
+                right = butterfly.read_curve(os.path.join(CASES, f"{name}_right.txt"))
+                self.assertEqual(butterfly.lobes(left, right)["crossings"], 5)
+
+    def test_garbled_or_missing_halfselect_curve_fails(self):
+        directory = tempfile.TemporaryDirectory()
+        self.addCleanup(directory.cleanup)
+        source = os.path.join(CASES, "halfselect_sf_125_stack042x015_left.txt")
+        with open(source) as handle:
+            lines = handle.read().splitlines()
+
+        # Line 451 cut inside its exponent, and cut after the first digit of
+        # its output, which then reads as 8 V.
+        line = lines[450]
+        cases = [(os.path.join(directory.name, "gone.txt"), "gone.txt")]
+        for name, cut, message in (("exponent_left.txt", line[:line.rindex("e") + 1], "exponent_left.txt:451"),
+                                   ("digit_left.txt", line[:20], "more than a step past")):
+            path = os.path.join(directory.name, name)
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines[:450] + [cut] + lines[451:]) + "\n")
+            cases.append((path, message))
+
+        right = os.path.join(CASES, "halfselect_sf_125_stack042x015_right.txt")
+        for left, message in cases:
+            with self.subTest(left=os.path.basename(left)):
+                done = run(left, right)
+                self.assertEqual((done.returncode, done.stdout), (2, ""))
+                self.assertIn(message, done.stderr)
 
 
 # COMMAND LINE

@@ -17,20 +17,28 @@ proc trial {number write level q_end} {
     return [list $number $write $level $q_end]
 }
 
-# The extraction at tt and 27 C, with the kit path of this machine.
+# The unit as drawn now, extracted by signoff once a test run, with the
+# header of a signoff run at tt and 27 C and the kit path of this machine.
+set extracted ""
 proc tt_folder {} {
-    global cases
+    global cases repo
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
+    }
+    if {$::extracted eq ""} {
+        if {[catch {exec signoff extract signoff/sram11t.toml sram11t_unit 2>@1} message]} {
+            error "signoff extract: $message"
+        }
+        set ::extracted [file join $repo build extracted sram11t_unit.spice]
     }
     set folder [new_folder]
     set header [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [read_text [file join $cases header_tt_27.spice]]]
     write_text [file join $folder header.spice] $header
-    file copy [file join $cases sram11t_unit_tt_27.spice] [file join $folder cells.spice]
+    file copy $::extracted [file join $folder cells.spice]
     return $folder
 }
 
-proc run_bench {folder} {
+proc run_bench {folder args} {
     set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 \
         SIGNOFF_CORNER tt_27 SIGNOFF_SEED 1 SIGNOFF_WRITE_PULSE 1e-9]
@@ -38,7 +46,7 @@ proc run_bench {folder} {
         set ::env($name) $value
     }
     set code 0
-    if {[catch {exec [info nameofexecutable] $::bench 2>@1} output options]} {
+    if {[catch {exec [info nameofexecutable] $::bench {*}$args 2>@1} output options]} {
         set status [dict get $options -errorcode]
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
     }
@@ -131,28 +139,126 @@ case delay_twice {a delay printed twice fails} -body {
     fails {parse_trials "delay one 1.2e-10\ndelay one 1.3e-10"}
 } -result error
 
+# DECKS
+case ports_library {the library column map of both writes} -body {
+    list [write_ports one library] [write_ports zero library]
+} -result {{high low rbl low high wl rwl vdd 0} {low high rbl high low wl rwl vdd 0}}
+
+case ports_uncut {the uncut column map holds both footers high} -body {
+    list [write_ports one uncut] [write_ports zero uncut]
+} -result {{high low rbl high high wl rwl vdd 0} {low high rbl high high wl rwl vdd 0}}
+
+case footers_unknown {an unknown footer set fails} -body {
+    fails {line_levels one cut}
+} -result error
+
+proc footer_sources {footers} {
+    set text [dict get [transient_circuit header.spice 1e-9 1.8 $footers] text]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^v(lw|rw)_}] {
+        lrange $line 0 3
+    }
+}
+
+case transient_uncut {the uncut transient holds LW and RW at VDD} -body {
+    footer_sources uncut
+} -result {{vlw_one lw_one 0 1.8} {vrw_one rw_one 0 1.8} {vlw_zero lw_zero 0 1.8} {vrw_zero rw_zero 0 1.8}}
+
+case transient_library {the library transient takes LW low for write 1 and RW low for write 0} -body {
+    footer_sources library
+} -result {{vlw_one lw_one 0 pwl(0} {vrw_one rw_one 0 1.8} {vlw_zero lw_zero 0 1.8} {vrw_zero rw_zero 0 pwl(0}}
+
+case uncut_files {the uncut decks write their vectors under the uncut_ prefix} -body {
+    set text "[curves_deck header.spice 1.8 uncut][noise_deck header.spice 1.8 one uncut][noise_deck header.spice 1.8 zero uncut][fine_deck header.spice 1.8 one {0.7 0.75 0.2} 0.68 uncut]"
+    lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
+} -result {uncut_left_one.txt uncut_right_one.txt uncut_left_zero.txt uncut_right_zero.txt uncut_noise_one.txt uncut_noise_zero.txt uncut_fine_one.txt}
+
+case library_files {the library decks keep their vector names} -body {
+    set text "[curves_deck header.spice 1.8 library][noise_deck header.spice 1.8 one library][noise_deck header.spice 1.8 zero library][fine_deck header.spice 1.8 zero {0.7 0.2 0.75} 0.68 library]"
+    lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
+} -result {left_one.txt right_one.txt left_zero.txt right_zero.txt noise_one.txt noise_zero.txt fine_zero.txt}
+
 # NOISE SEARCH
-case noise_capped {an old state absent at the top of the window is capped} -body {
-    noise_restore {{1.8 1.37 0.2} {1.799 1.37 0.2}} one 1.8
+case noise_capped {new data at the top of the window is capped there, whatever follows below} -body {
+    list [noise_restore {{1.8 1.37 0.2} {1.79 1.37 0.2} {-1.8 1.40 0.18}} one 1.8] \
+        [noise_restore {{1.8 1.32 0.3} {1.43 1.34 0.21} {1.42 1.79 0.1} {-1.8 1.8 0.0}} one 1.8]
+} -result {{noise 1.8 capped 1 floor 0} {noise 1.8 capped 1 floor 0}}
+
+case noise_restored {the old data lost between two rows gives the noise halfway, and the last row that held it} -body {
+    set result [noise_restore {{1.8 0.3 1.6} {0.401 0.35 1.55} {0.4 1.7 0.1} {0.399 1.75 0.05}} one 1.8]
+    list [format %.4f [dict get $result noise]] [dict get $result capped] [dict get $result floor] [dict get $result last]
+} -result {0.4005 0 0 {0.401 0.35 1.55}}
+
+case noise_top_edges {the high-bit-line node at 0.899 V at the top of the window is the old data, at 0.901 V the new, for either write} -body {
+    list [dict get [noise_restore {{1.8 0.899 0.2} {1.79 1.7 0.1} {-1.8 1.8 0.0}} one 1.8] capped] \
+        [dict get [noise_restore {{1.8 0.901 0.2} {1.79 1.7 0.1} {-1.8 1.8 0.0}} one 1.8] capped] \
+        [dict get [noise_restore {{1.8 0.2 0.899} {1.79 0.1 1.7} {-1.8 0.0 1.8}} zero 1.8] capped] \
+        [dict get [noise_restore {{1.8 0.2 0.901} {1.79 0.1 1.7} {-1.8 0.0 1.8}} zero 1.8] capped]
+} -result {0 1 0 1}
+
+case noise_jump_edges {a node move of 0.149 V in one step is no jump, 0.151 V is, on either node} -body {
+    list [dict get [noise_restore {{1.8 0.5 0.2} {1.79 0.649 0.2} {-1.8 0.7 0.2}} one 1.8] floor] \
+        [dict get [noise_restore {{1.8 0.5 0.2} {1.79 0.651 0.2} {-1.8 0.7 0.2}} one 1.8] noise] \
+        [dict get [noise_restore {{1.8 0.2 0.5} {1.79 0.2 0.649} {-1.8 0.2 0.7}} zero 1.8] floor] \
+        [dict get [noise_restore {{1.8 0.2 0.5} {1.79 0.2 0.651} {-1.8 0.2 0.7}} zero 1.8] noise]
+} -result {1 1.795 1 1.795}
+
+case noise_jump_greater_node {the greater of the two node moves decides, in either order} -body {
+    list [dict get [noise_restore {{1.8 0.5 0.2} {1.79 0.51 0.4} {-1.8 0.52 0.41}} one 1.8] noise] \
+        [dict get [noise_restore {{1.8 0.2 0.5} {1.79 0.4 0.51} {-1.8 0.41 0.52}} one 1.8] noise]
+} -result {1.795 1.795}
+
+case noise_ends_new {a state that moves from the old data to the new without a jump is capped} -body {
+    noise_restore {{1.8 0.5 0.2} {0.9 0.6 0.2} {0 0.7 0.2} {-0.6 0.8 0.2} {-1.2 0.9 0.2} {-1.8 0.95 0.2}} one 1.8
 } -result {noise 1.8 capped 1 floor 0}
 
-case noise_vanishes {the old state's end is interpolated to VDD/2} -body {
-    set result [noise_restore {{1.8 1.7 0.1} {0.401 1.6 0.2} {0.4 0.1 1.7} {0.399 0.0 1.8}} zero 1.8]
-    format %.5f [dict get $result noise]
-} -result 0.40053
+case fine_state_end {the fine search reads the first jump from a start past VDD/2, and a sweep without one gives none} -body {
+    list [state_end {{0.77 1.0 0.2} {0.769 1.02 0.2} {0.768 1.78 0.05} {0.767 1.79 0.04}}] \
+        [state_end {{0.77 1.0 0.2} {0.769 1.02 0.2} {0.768 1.05 0.2}}]
+} -result {{noise 0.7685 last {0.769 1.02 0.2}} {}}
 
-case noise_one_node {Q on the old side with NQ not following is no old state} -body {
-    noise_restore {{1.8 1.3 1.6} {1.7 1.0 1.6}} zero 1.8
-} -result {noise 1.8 capped 1 floor 0}
-
-case noise_other_node_leaves {the old state ends where NQ leaves its side though Q stays} -body {
-    set result [noise_restore {{1.8 1.7 0.1} {0.5 1.6 0.8} {0.4 1.5 1.0}} zero 1.8]
-    format %.4f [dict get $result noise]
-} -result 0.4500
-
-case noise_floor {an old state that never vanishes gives the last noise swept} -body {
+case noise_floor {an old state that never ends gives the last noise swept} -body {
     noise_restore {{1.8 0.1 1.7} {-1.8 0.2 1.6}} one 1.8
 } -result {noise -1.8 capped 0 floor 1}
+
+case noise_floor_zero {write 0 reads the old data from NQ} -body {
+    list [noise_restore {{1.8 1.7 0.1} {-1.8 1.6 0.2}} zero 1.8] [noise_restore {{1.8 0.2 1.7} {-1.8 0.1 1.79}} zero 1.8]
+} -result {{noise -1.8 capped 0 floor 1} {noise 1.8 capped 1 floor 0}}
+
+case noise_empty {an empty noise sweep fails} -body {
+    fails {noise_restore {} one 1.8}
+} -result error
+
+# Coarse noise sweep of write 1 with both footers on, from the bench on the
+# schematic cell at fs and -40 C with NM1 to NM4 at 1.00/0.15 um and NA1,
+# NA2, PM1 and PM2 at 0.42/0.15 um, copied unchanged. The state that the old
+# data leads to ends between 0.69 and 0.68 V, where butterfly.py puts the
+# neck of the same cell's uncut curves at 688.04 mV.
+case noise_uncut_sweep {the uncut write's old state ends at 0.685 V} -body {
+    set rows [read_rows [file join $cases uncut_noise_s100_fs_m40_one.txt]]
+    set result [noise_restore $rows one 1.8]
+    list [dict get $result noise] [dict get $result capped] [dict get $result floor] [expr {[lindex [dict get $result last] 0] + 0}]
+} -result {0.685 0 0 0.69}
+
+# Coarse noise sweep of write 1 with the footer cut, from the write bench
+# on the extracted unit at ff -40 C in the signoff run of make test on
+# 2026-12-25, copied unchanged. Q is 1.32 V at the top of the window, and
+# the sweep jumps between two new-data states at 1.425 V; the fine search
+# of that fold found a third state and stopped the bench in that run.
+case noise_library_fold {the footer-cut write with new data at the top of the window is capped} -body {
+    set result [noise_restore [read_rows [file join $cases library_noise_ff_m40_one.txt]] one 1.8]
+    list [dict get $result capped] [dict get $result floor]
+} -result {1 0}
+
+case noise_deck_one_copy {each noise deck holds one probe copy, of its own write} -body {
+    set one [noise_deck header.spice 1.8 one uncut]
+    set zero [noise_deck header.spice 1.8 zero library]
+    list [regexp -all {sram11t_probe} $one] [regexp -all {sram11t_probe} $zero] \
+        [regexp {nodeset v\(q\)=0 v\(nq\)=1.8} $one] [regexp {nodeset v\(q\)=1.8 v\(nq\)=0} $zero]
+} -result {1 1 1 1}
+
+case fine_within_step {a fine result one coarse step from the coarse one is kept, a little more is refused} -body {
+    list [fine_within 0.6985 0.6885] [fine_within 0.6785 0.6885] [fine_within 0.6986 0.6885] [fine_within 0.6784 0.6885]
+} -result {1 1 0 0}
 
 case noise_rows_columns {a noise file of two columns or of unequal sweep columns fails} -body {
     set path [file join [new_folder] noise_rows]
@@ -169,9 +275,13 @@ proc margins {one one_capped zero zero_capped} {
     return [dict create one [dict create margin_mv $one capped $one_capped] zero [dict create margin_mv $zero capped $zero_capped]]
 }
 
-case both_capped {both methods at the window give a ratio of exactly 1} -body {
-    butterfly_lines [margins 1596 1 1598 1] [margins 1800 1 1800 1] 1.8
-} -result {{# geometric write butterfly of write one and zero:} {# capped at the sweep window} {# noise write butterfly of write one and zero:} {# capped at the sweep window} {butterfly_mv = 1800.0} {xcheck_ratio = 1.0}}
+proc ratio {geometric noise} {
+    lindex [butterfly_lines $geometric $noise 1.8 uncut_] end
+}
+
+case both_capped {both methods at the window give no ratio and fail} -body {
+    fails {butterfly_lines [margins 1596 1 1598 1] [margins 1800 1 1800 1] 1.8 uncut_}
+} -result error
 
 case one_capped {one method at the window gives the ratio that follows} -body {
     lrange [butterfly_lines [margins 1596 1 1598 1] [margins 900 0 1800 1] 1.8] end-1 end
@@ -180,6 +290,79 @@ case one_capped {one method at the window gives the ratio that follows} -body {
 case integer_margins {whole-number margins still divide as reals} -body {
     lrange [butterfly_lines [margins 1596 0 1598 0] [margins 900 0 1800 1] 1.8] end end
 } -result {{xcheck_ratio = 1.7733}}
+
+case ratio_two {a geometric margin twice the noise gives 2} -body {
+    ratio [margins 800 0 900 0] [margins 400 0 900 0]
+} -result {xcheck_ratio = 2.0000}
+
+case ratio_half {a geometric margin half the noise gives 0.5} -body {
+    ratio [margins 400 0 900 0] [margins 800 0 900 0]
+} -result {xcheck_ratio = 0.5000}
+
+case ratio_root_two {a geometric margin root 2 times the noise} -body {
+    ratio [margins 900 0 565.69 0] [margins 900 0 400 0]
+} -result {xcheck_ratio = 1.4142}
+
+case ratio_root_half {a noise root 2 times the geometric margin} -body {
+    ratio [margins 900 0 400 0] [margins 900 0 565.69 0]
+} -result {xcheck_ratio = 0.7071}
+
+case ratio_inside {close margins give a ratio near 1} -body {
+    ratio [margins 650 0 700 0] [margins 640 0 700 0]
+} -result {xcheck_ratio = 1.0156}
+
+case worse_by_geometric_one {write 1 of lesser geometric margin takes its own noise} -body {
+    lrange [butterfly_lines [margins 600 0 700 0] [margins 650 0 350 0] 1.8 uncut_] end-1 end
+} -result {{uncut_butterfly_mv = 600.0} {xcheck_ratio = 0.9231}}
+
+case worse_by_geometric_zero {write 0 of lesser geometric margin takes its own noise} -body {
+    lrange [butterfly_lines [margins 700 0 600 0] [margins 350 0 650 0] 1.8 uncut_] end-1 end
+} -result {{uncut_butterfly_mv = 600.0} {xcheck_ratio = 0.9231}}
+
+case tie_lower_noise {equal geometric margins take the write of lower noise, in both orders} -body {
+    list [ratio [margins 600 0 600 0] [margins 500 0 640 0]] [ratio [margins 600 0 600 0] [margins 640 0 500 0]]
+} -result {{xcheck_ratio = 1.2000} {xcheck_ratio = 1.2000}}
+
+case ratio_negative {a write left bistable by both methods gives a positive ratio} -body {
+    ratio [margins -300 0 500 0] [margins -310 0 520 0]
+} -result {xcheck_ratio = 0.9677}
+
+case ratio_opposite_signs {methods of opposite sign give a negative ratio} -body {
+    ratio [margins -300 0 500 0] [margins 300 0 520 0]
+} -result {xcheck_ratio = -1.0000}
+
+case geometric_capped {a capped geometric margin takes the window against a finite noise} -body {
+    lrange [butterfly_lines [margins 875 1 876 1] [margins 819 0 821 0] 1.8 uncut_] end-2 end
+} -result {{# xcheck_ratio takes the window for the geometric margin of write one} {uncut_butterfly_mv = 1800.0} {xcheck_ratio = 2.1978}}
+
+case noise_capped_finite_geometric {a capped noise takes the window against a finite geometric margin} -body {
+    ratio [margins 900 0 1000 0] [margins 1800 1 1800 1]
+} -result {xcheck_ratio = 0.5000}
+
+case noise_floor_capped {an old state outliving the sweep counts as the bottom of the window} -body {
+    ratio [margins -900 0 500 0] [margins -1800 1 520 0]
+} -result {xcheck_ratio = 0.5000}
+
+case ratio_zero_noise {a noise of zero fails} -body {
+    fails {butterfly_lines [margins 300 0 500 0] [margins 0 0 520 0] 1.8 uncut_}
+} -result error
+
+case ratio_missing_write {margins without write 0 fail} -body {
+    fails {butterfly_lines [dict create one [dict create margin_mv 300 capped 0]] [margins 300 0 520 0] 1.8 uncut_}
+} -result error
+
+case library_lines {the library write butterfly prints its capped lines and no ratio} -body {
+    library_butterfly_lines [margins 1596 1 1598 1] [margins 1800 1 1800 1] 1.8
+} -result {{# geometric write butterfly of write one and zero:} {# capped at the sweep window} {# noise write butterfly of write one and zero:} {# capped at the sweep window} {butterfly_mv = 1800.0}}
+
+case library_lines_least {the library butterfly_mv is the lesser margin, in both orders} -body {
+    list [lindex [library_butterfly_lines [margins 700 0 1598 1] [margins 1800 1 1800 1] 1.8] end] \
+        [lindex [library_butterfly_lines [margins 1596 1 700 0] [margins 1800 1 1800 1] 1.8] end]
+} -result {{butterfly_mv = 700.0} {butterfly_mv = 700.0}}
+
+case library_old_state_capped {a capped negative geometric margin is the bottom of the window} -body {
+    lindex [library_butterfly_lines [margins -1200 1 1598 1] [margins 1800 1 1800 1] 1.8] end
+} -result {butterfly_mv = -1800.0}
 
 case bistable_stub {a negative geometric margin prints a negative butterfly_mv} -body {
     set stub [parse_butterfly [read_text [file join $cases butterfly_bistable.out]]]
@@ -199,6 +382,23 @@ case bistable_curves {butterfly.py finds the hold curves a bistable write pair} 
     expr {[dict get $values margin_mv] < 0 && [dict get $values capped] == 0}
 } -result 1
 
+# Uncut write 1 curves at WL = VDD from the bench on the extraction of the
+# first sizes (stack 0.42 / 0.935 um, access 0.485 um) at tt 27 C, copied
+# unchanged. The eye
+# narrows to about 787 mV at u = -0.09 V and widens again to 875 mV at the
+# data edge, wider than its 842 mV belly, and butterfly.py --write takes
+# the edge as the widest point and reports the margin capped there.
+case uncut_neck_inside {butterfly.py finds the neck of the uncut tt write 1 inside the data} -body {
+    set folder [new_folder]
+    file copy [file join $cases uncut_tt_27_left_one.txt] [file join $folder uncut_left_one.txt]
+    file copy [file join $cases uncut_tt_27_right_one.txt] [file join $folder uncut_right_one.txt]
+    set here [pwd]
+    cd $folder
+    set values [run_butterfly one uncut_]
+    cd $here
+    list [dict get $values capped] [expr {abs([dict get $values margin_mv] - 786.7) < 0.5}]
+} -result {0 1}
+
 case butterfly_garbled {a butterfly output with capped not 0 or 1 fails} -body {
     fails {parse_butterfly "margin_mv = 12\ncapped = yes\ncrossings = 1"}
 } -result error
@@ -207,27 +407,62 @@ case butterfly_garbled {a butterfly output with capped not 0 or 1 fails} -body {
 set bench_run {}
 set bench_levels {}
 
+proc printed_names {output} {
+    lmap line [split $output \n] {
+        if {[regexp {^(\w+) = \S+$} $line -> name]} {set name} else continue
+    }
+}
+
 case bench_tt {the bench runs on the extraction and prints every figure} -body {
     set folder [tt_folder]
     set ::bench_folder $folder
     set ::bench_run [run_bench $folder]
-    if {[dict get $::bench_run code] != 0} {
-        return "exit [dict get $::bench_run code]: [dict get $::bench_run output]"
-    }
     set output [dict get $::bench_run output]
     puts $output
-    set values [parse_values $output {wm_mv delay_ps butterfly_mv xcheck_ratio}]
-    if {![regexp {# lowest WL level: write 0 (\S+) V, write 1 (\S+) V} $output -> zero one]} {
-        return "no level line"
+    foreach {footers label} {library {} uncut {uncut }} {
+        if {[regexp -line "^# ${label}lowest WL level: write 0 (\\S+) V, write 1 (\\S+) V\$" $output -> zero one]} {
+            dict set ::bench_levels $footers [dict create zero $zero one $one]
+        }
     }
-    set ::bench_levels [dict create zero $zero one $one]
-    list [expr {[dict get $values wm_mv] > 0 && [dict get $values wm_mv] < 1800}] \
-        [expr {[dict get $values delay_ps] > 0}] [dict get $values xcheck_ratio]
-} -result {1 1 1.0}
+    if {[dict get $::bench_run code] != 0} {
+        return "exit [dict get $::bench_run code]"
+    }
+    set values [parse_values $output {wm_mv delay_ps butterfly_mv uncut_wm_mv uncut_butterfly_mv xcheck_ratio}]
+    dict with values {
+        list [expr {$wm_mv > 0 && $wm_mv < 1800}] [expr {$delay_ps > 0}] $butterfly_mv \
+            [string match "*# geometric write butterfly of write one and zero:\n# capped at the sweep window\n*" $output] \
+            [expr {$uncut_wm_mv > 0 && $uncut_wm_mv < $wm_mv}] [expr {$xcheck_ratio > 0}] \
+            [printed_names $output]
+    }
+} -result {1 1 1800.0 1 1 1 {wm_mv delay_ps butterfly_mv uncut_wm_mv uncut_butterfly_mv xcheck_ratio}}
+
+case margin_mode {the margin argument prints only wm_mv and delay_ps, as the whole bench does} -body {
+    if {$::bench_run eq ""} {
+        return "no bench run"
+    }
+    set run [run_bench [tt_folder] margin]
+    if {[dict get $run code] != 0} {
+        return "exit [dict get $run code]: [dict get $run output]"
+    }
+    set names {wm_mv delay_ps}
+    list [printed_names [dict get $run output]] \
+        [expr {[parse_values [dict get $run output] $names] eq [parse_values [dict get $::bench_run output] $names]}]
+} -result {{wm_mv delay_ps} 1}
+
+case unknown_argument {an argument other than margin fails} -body {
+    set run [run_bench [new_folder] hold]
+    list [expr {[dict get $run code] != 0}] [string match "*unknown argument 'hold'*" [dict get $run output]]
+} -result {1 1}
+
+case extra_argument {margin with a second argument fails} -body {
+    set run [run_bench [new_folder] margin margin]
+    expr {[dict get $run code] != 0}
+} -result 1
 
 # Second method: WL stepped on a 5 mV grid about each bisected level, on
-# the unmodified extraction, a fresh transient at each level.
-proc sweep_deck {folder levels vdd} {
+# the unmodified extraction, a fresh transient at each level. The uncut
+# write holds LW and RW at VDD.
+proc sweep_deck {folder levels vdd footers} {
     global edge column_switch wl_start settle
     set pulse 1e-9
     set wl_end [expr {$wl_start + $edge + $pulse}]
@@ -237,21 +472,28 @@ proc sweep_deck {folder levels vdd} {
     set back [seconds [expr {$release + $edge}]]
     set low "pwl(0 $vdd [seconds $column_switch] $vdd $fall 0 [seconds $release] 0 $back $vdd)"
     set wl "pulse(0 $vdd [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1)"
-    set deck "* sram11t_unit write level sweep
+    if {$footers eq "uncut"} {
+        set lw_one high
+        set rw_zero high
+        set footer_sources ""
+    } else {
+        set lw_one lw_one
+        set rw_zero rw_zero
+        set footer_sources "vlw_one lw_one 0 $low\nvrw_zero rw_zero 0 $low\n"
+    }
+    set deck "* sram11t_unit write level sweep, $footers footers
 .include [file join $folder header.spice]
 .include [file join $folder cells.spice]
 vvdd vdd 0 $vdd
 vrbl rbl 0 $vdd
 vrwl rwl 0 0
 vhigh high 0 $vdd
-vnbl_one nbl_one 0 $low
-vlw_one lw_one 0 $low
+${footer_sources}vnbl_one nbl_one 0 $low
 vwl_one wl_one 0 $wl
-x_one high nbl_one rbl lw_one high wl_one rwl vdd 0 sram11t_unit
+x_one high nbl_one rbl $lw_one high wl_one rwl vdd 0 sram11t_unit
 vbl_zero bl_zero 0 $low
-vrw_zero rw_zero 0 $low
 vwl_zero wl_zero 0 $wl
-x_zero bl_zero high rbl high rw_zero wl_zero rwl vdd 0 sram11t_unit
+x_zero bl_zero high rbl high $rw_zero wl_zero rwl vdd 0 sram11t_unit
 .ic v(x_one.q)=0 v(x_one.nq)=$vdd v(x_zero.q)=$vdd v(x_zero.nq)=0
 .control
 set num_threads=1
@@ -291,28 +533,31 @@ proc first_written {trials write vdd} {
     error "write $write never writes in the stepped window"
 }
 
-case sweep_agrees {a 5 mV WL sweep finds both lowest levels within 10 mV} -body {
-    if {[dict size $::bench_levels] != 2} {
-        return "no bisected levels"
-    }
-    set folder $::bench_folder
-    write_text [file join $folder sweep.sp] [sweep_deck $folder $::bench_levels 1.8]
-    if {[catch {exec ngspice -b [file join $folder sweep.sp] 2>@1} output]} {
-        return "sweep failed: [lrange [split $output \n] end-5 end]"
-    }
-    if {[regexp -nocase -line {^\s*(error|fatal).*$} $output line]} {
-        return "sweep reported '$line'"
-    }
-    set trials [dict get [parse_trials $output] trials]
-    check_trials $trials 21
+case sweep_agrees {a 5 mV WL sweep finds the four lowest levels within 10 mV} -body {
     set result {}
-    foreach write {one zero} {
-        set stepped [first_written $trials $write 1.8]
-        set bisected [dict get $::bench_levels $write]
-        puts [format "write %-4s bisected %.4f V, stepped %.4f V" $write $bisected $stepped]
-        lappend result [expr {abs($stepped - $bisected) <= 0.010}]
+    foreach footers {library uncut} {
+        if {![dict exists $::bench_levels $footers]} {
+            return "no bisected levels of the $footers write"
+        }
+        set folder $::bench_folder
+        set deck [file join $folder sweep_$footers.sp]
+        write_text $deck [sweep_deck $folder [dict get $::bench_levels $footers] 1.8 $footers]
+        if {[catch {exec ngspice -b $deck 2>@1} output]} {
+            return "$footers sweep failed: [lrange [split $output \n] end-5 end]"
+        }
+        if {[regexp -nocase -line {^\s*(error|fatal).*$} $output line]} {
+            return "$footers sweep reported '$line'"
+        }
+        set trials [dict get [parse_trials $output] trials]
+        check_trials $trials 21
+        foreach write {one zero} {
+            set stepped [first_written $trials $write 1.8]
+            set bisected [dict get $::bench_levels $footers $write]
+            puts [format "%-7s write %-4s bisected %.4f V, stepped %.4f V" $footers $write $bisected $stepped]
+            lappend result [expr {abs($stepped - $bisected) <= 0.010}]
+        }
     }
     return $result
-} -result {1 1}
+} -result {1 1 1 1}
 
 finish
