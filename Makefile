@@ -48,7 +48,7 @@ build:
 
 # full derivation from the model card; rewrites the sizes file and netlists
 sizing:
-	tclsh sizing/size_cell.tcl
+	tclsh sizing/size_cell.tcl -jobs $(shell nproc)
 
 test: all
 	tclsh tests/test_sizing.tcl

@@ -36,6 +36,20 @@ proc via_stack {x y vx vy} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# a second diffusion contact at x above the first one (bottom y1) on a strip
+# from y0 to y0 + w, its top 0.06 um inside the strip; none ("") where the
+# licon spacing does not fit
+proc upper_contact {type x y0 w y1} {
+    global rule
+    set y [floor5 [expr {$y0 + $w - 0.06 - $rule(licon)}]]
+    if {$y < $y1 + 2 * $rule(licon) - 1e-9} {
+        return ""
+    }
+    rect $type $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
+    rect locali $x [expr {$y - $rule(li_ext)}] [expr {$x + $rule(licon)}] [expr {$y + $rule(licon) + $rule(li_ext)}]
+    return $y
+}
+
 # one strip of series devices: {device left_extension right_extension} ...
 proc strip {type sizes g y0 devices} {
     foreach item $devices {
@@ -92,12 +106,24 @@ set f1 [expr {$X(NM3) - $X(NM1) - $L(NM1)}]
 set vss_region [expr {$X(NM4) - $X(NM3) - $L(NM3)}]
 set f2 [expr {$X(NM2) - $X(NM4) - $L(NM4)}]
 set nq_region [expr {$X(NA2) - $X(NM2) - $L(NM2)}]
+# A pull-down wider than its access device keeps its full width up to the
+# poly spacing from the access gate, so that a second Q or NQ contact fits
+# beside its gate; one contact at the narrow step left about 0.6 kOhm of
+# contact and diffusion in series with the stack.
+set q_reach [reach $sizes NM1 NA1 $q_region]
+if {$W(NM1) > $W(NA1)} {
+    set q_reach [expr {$q_region - $rule(poly_diff)}]
+}
+set nq_reach [reach $sizes NM2 NA2 $nq_region]
+if {$W(NM2) > $W(NA2)} {
+    set nq_reach [expr {$nq_region - $rule(poly_diff)}]
+}
 strip ndiffusion $sizes $g $yn0 [list \
     [list NA1 $end [reach $sizes NA1 NM1 $q_region]] \
-    [list NM1 [reach $sizes NM1 NA1 $q_region] [reach $sizes NM1 NM3 $f1]] \
+    [list NM1 $q_reach [reach $sizes NM1 NM3 $f1]] \
     [list NM3 [reach $sizes NM3 NM1 $f1] [reach $sizes NM3 NM4 $vss_region]] \
     [list NM4 [reach $sizes NM4 NM3 $vss_region] [reach $sizes NM4 NM2 $f2]] \
-    [list NM2 [reach $sizes NM2 NM4 $f2] [reach $sizes NM2 NA2 $nq_region]] \
+    [list NM2 [reach $sizes NM2 NM4 $f2] $nq_reach] \
     [list NA2 [reach $sizes NA2 NM2 $nq_region] $end]]
 
 set bl_x [expr {$X(NA1) - $rule(licon_gate) - $rule(licon)}]
@@ -110,6 +136,16 @@ set q_y [diff_contact ndcontact $q_x $yn0 [expr {min($W(NA1), $W(NM1))}]]
 set vss_y [diff_contact ndcontact $vss_x $yn0 [expr {min($W(NM3), $W(NM4))}]]
 set nq_y [diff_contact ndcontact $nq_x $yn0 [expr {min($W(NA2), $W(NM2))}]]
 set nbl_y [diff_contact ndcontact $nbl_x $yn0 $W(NA2)]
+# second contacts on the stack's wide diffusions: Q and NQ beside the
+# pull-down gates where the pull-down is wider than the access device, VSS
+# above the first between the footers
+set vss_top_y [upper_contact ndcontact $vss_x $yn0 [expr {min($W(NM3), $W(NM4))}] $vss_y]
+if {$W(NM1) > $W(NA1)} {
+    upper_contact ndcontact [expr {$X(NM1) - $rule(licon_gate) - $rule(licon)}] $yn0 $W(NM1) $q_y
+}
+if {$W(NM2) > $W(NA2)} {
+    upper_contact ndcontact [expr {$X(NM2) + $L(NM2) + $rule(licon_gate)}] $yn0 $W(NM2) $nq_y
+}
 
 # P STRIP
 set p_end [expr {$rule(licon_diff_end) + $rule(licon) + 0.115}]
@@ -209,7 +245,11 @@ rect locali [expr {$X(NM1) - 0.12 - $rule(li_ext)}] $nq_licon [expr {$nq_x + $ru
 # SUPPLIES
 lassign [dict get $g vss_bottom] a b
 set mcon_y $rule(rail_mcon)
-rect locali $vss_x 0.085 [expr {$vss_x + $rule(licon)}] [expr {$vss_y + $rule(licon) + $rule(li_ext)}]
+set vss_li_top [expr {$vss_y + $rule(licon) + $rule(li_ext)}]
+if {$vss_top_y ne ""} {
+    set vss_li_top [expr {$vss_top_y + $rule(licon) + $rule(li_ext)}]
+}
+rect locali $vss_x 0.085 [expr {$vss_x + $rule(licon)}] $vss_li_top
 rect viali $vss_x $mcon_y [expr {$vss_x + $rule(mcon)}] [expr {$mcon_y + $rule(mcon)}]
 set mcon_y [expr {$height - $rule(rail_mcon) - $rule(mcon)}]
 rect locali $rvss_x [expr {$rvss_y - $rule(li_ext)}] [expr {$rvss_x + $rule(licon)}] [expr {$height - 0.085}]

@@ -21,10 +21,8 @@ set kits {sky130A}
 # RULES
 set supply 1.8                  ;# V
 set processes {tt ss ff sf fs}
-set temperatures {-40 27 125}
+set temperatures {-40 125}
 set typical {tt 27}
-set write_ratio 1.2
-set wordline_drop 0.3           ;# V, write_margin limit
 set rows 16
 set read_time 1.5               ;# ns, half of the 3 ns row
 set grid 5                      ;# nm
@@ -33,6 +31,14 @@ set ramp_time 1e-9              ;# s
 set step_limit 8
 set tolerance 0.01
 set jobs_max 4
+
+# SWEEP
+# Targets at the worst corner, above the specification's limits.
+set targets {hold 500 halfselect 200 write 400 leakage 50}
+set stack_widths {420 500 550 600 650 700 750 800 850 900 1000 1100 1260}  ;# nm, NM1 to NM4
+set stack_length 150                                                        ;# nm
+set access_widths {420 485}                                                 ;# nm, NA1 NA2
+set first_sizes {420 935 485}   ;# stack W and L, access W of the first release
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 
@@ -79,8 +85,10 @@ proc parse_um {text what} {
     return $rounded
 }
 
+# The specification's eleven corners: tt at 27 C and every process at both
+# temperature extremes.
 proc corners {} {
-    set result {}
+    set result [list $::typical]
     foreach process $::processes {
         foreach temperature $::temperatures {
             lappend result [list $process $temperature]
@@ -281,19 +289,10 @@ proc write_outputs {files} {
 
 # DECKS
 # name, bias {source volts ...}, sweep {source start stop}
-proc probes {type} {
-    global supply wordline_drop
+proc probes {} {
+    global supply
     set half [expr {$supply / 2}]
-    if {$type eq "nfet"} {
-        return [list \
-            upper  [list vd $half vg $half vs 0 vb 0] [list vs 0 $half] \
-            footer [list vd 0 vg $supply vs 0 vb 0] [list vd 0 $half] \
-            access [list vd $half vg [expr {$supply - $wordline_drop}] vs 0 vb 0] [list vd $half $half] \
-            read   [list vd $supply vg $supply vs 0 vb 0] [list vd $half $supply]]
-    }
-    return [list \
-        trip  [list vd $half vg $half vs $supply vb $supply] [list vd $half $half] \
-        write [list vd $half vg 0 vs $supply vb $supply] [list vd $half $half]]
+    return [list read [list vd $supply vg $supply vs 0 vb 0] [list vd $half $supply]]
 }
 
 proc volts {value} {
@@ -304,25 +303,24 @@ proc sweep_points {start stop} {
     return [expr {round(($stop - $start) / $::sweep_step) + 1}]
 }
 
-proc deck_text {type width length corner library} {
+proc deck_text {width length corner library} {
     global supply ramp_time sweep_step
     lassign $corner process temperature
     set w [format_um $width]
     set l [format_um $length]
     set area [format %.5g [expr {$width / 1000.0 * 0.29}]]
     set perimeter [format %.5g [expr {2 * $width / 1000.0 + 0.58}]]
-    set sign [expr {$type eq "nfet" ? "-" : ""}]
     set lines [list \
-        "* $type w=$w l=$l [corner_label $corner]" \
+        "* nfet w=$w l=$l [corner_label $corner]" \
         ".lib $library $process" \
         ".temp $temperature" \
         "vd d 0 0" "vg g 0 0" "vs s 0 0" "vb b 0 0" \
-        "xdevice d g s b sky130_fd_pr__${type}_01v8 w=$w l=$l ad=$area pd=$perimeter as=$area ps=$perimeter" \
+        "xdevice d g s b sky130_fd_pr__nfet_01v8 w=$w l=$l ad=$area pd=$perimeter as=$area ps=$perimeter" \
         ".control" \
         "set num_threads=1" \
         "set width=100000" \
         "set nobreak"]
-    foreach {name bias sweep} [probes $type] {
+    foreach {name bias sweep} [probes] {
         foreach {source value} $bias {
             lappend lines "alter $source dc=[volts $value]"
         }
@@ -330,72 +328,86 @@ proc deck_text {type width length corner library} {
         lappend lines \
             "dc $source [volts $start] [volts $stop] $sweep_step" \
             "let ${name}_x = v([string range $source 1 end])" \
-            "let ${name}_i = ${sign}i(vd)" \
+            "let ${name}_i = -i(vd)" \
             "print line ${name}_x ${name}_i"
     }
 
     # DRAIN CAPACITANCE
     # Gate off, drain ramped over the RBL swing, charge over voltage.
-    if {$type eq "nfet"} {
-        set half [expr {$supply / 2}]
-        lappend lines \
-            "alter vd dc=[volts $half]" "alter vg dc=0" "alter vs dc=0" "alter vb dc=0" \
-            "alter @vd\[pwl\] = \[ 0 [volts $half] $ramp_time [volts $supply] \]" \
-            "tran [expr {$ramp_time / 1000}] $ramp_time" \
-            "let drain_q = integ(-i(vd))" \
-            "let drain_capacitance = drain_q\[length(drain_q)-1\] / [volts [expr {$supply - $half}]]" \
-            "print line drain_capacitance"
-    }
+    set half [expr {$supply / 2}]
+    lappend lines \
+        "alter vd dc=[volts $half]" "alter vg dc=0" "alter vs dc=0" "alter vb dc=0" \
+        "alter @vd\[pwl\] = \[ 0 [volts $half] $ramp_time [volts $supply] \]" \
+        "tran [expr {$ramp_time / 1000}] $ramp_time" \
+        "let drain_q = integ(-i(vd))" \
+        "let drain_capacitance = drain_q\[length(drain_q)-1\] / [volts [expr {$supply - $half}]]" \
+        "print line drain_capacitance"
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc run_decks {decks} {
-    global jobs_max deck_output deck_status running
-    array unset deck_output
-    array unset deck_status
+# Every command runs in the background, jobs_max at a time. Returns the
+# exit status and the output of each.
+proc run_commands {commands} {
+    global jobs_max job_output job_status running
+    array unset job_output
+    array unset job_status
     set running 0
-    set pending [dict keys $decks]
+    set pending [dict keys $commands]
     while {[llength $pending] || $running} {
         while {$running < $jobs_max && [llength $pending]} {
             set pending [lassign $pending key]
-            set path [file join $::workdir $key.spice]
-            write_file $path [dict get $decks $key]
-            set deck_output($key) ""
-            if {[catch {open |[list {*}$::ngspice -b $path 2> $path.log] r} channel]} {
-                fail "cannot run ngspice ($::ngspice): $channel"
+            set command [dict get $commands $key]
+            set job_output($key) ""
+            if {[catch {open |$command r} channel]} {
+                fail "cannot run [lindex $command 0]: $channel"
             }
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list collect_deck $channel $key]
+            fileevent $channel readable [list collect_job $channel $key]
             incr running
         }
         vwait running
     }
-    set outputs {}
-    foreach key [dict keys $decks] {
-        if {$deck_status($key) != 0} {
-            set log [file join $::workdir $key.spice.log]
-            set tail [lrange [split [string trim [read_file $log]] \n] end-2 end]
-            fail "ngspice failed on deck $key (exit $deck_status($key)): [join $tail { / }]"
-        }
-        dict set outputs $key $deck_output($key)
+    set results {}
+    foreach key [dict keys $commands] {
+        dict set results $key [list $job_status($key) $job_output($key)]
     }
-    return $outputs
+    return $results
 }
 
-proc collect_deck {channel key} {
-    global deck_output deck_status running
-    append deck_output($key) [read $channel]
+proc collect_job {channel key} {
+    global job_output job_status running
+    append job_output($key) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set deck_status($key) 0
+    set job_status($key) 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        set deck_status($key) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        set job_status($key) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     incr running -1
+}
+
+proc run_decks {decks} {
+    set commands {}
+    dict for {key deck} $decks {
+        set path [file join $::workdir $key.spice]
+        write_file $path $deck
+        dict set commands $key [list {*}$::ngspice -b $path 2> $path.log]
+    }
+    set outputs {}
+    dict for {key result} [run_commands $commands] {
+        lassign $result status output
+        if {$status != 0} {
+            set log [file join $::workdir $key.spice.log]
+            set tail [lrange [split [string trim [read_file $log]] \n] end-2 end]
+            fail "ngspice failed on deck $key (exit $status): [join $tail { / }]"
+        }
+        dict set outputs $key $output
+    }
+    return $outputs
 }
 
 # RESULTS
@@ -422,10 +434,10 @@ proc numbers {values what} {
     return $result
 }
 
-proc parse_deck {key type output} {
+proc parse_deck {key output} {
     set vectors [parse_vectors $output]
     set result {}
-    foreach {name bias sweep} [probes $type] {
+    foreach {name bias sweep} [probes] {
         lassign $sweep source start stop
         set count [sweep_points $start $stop]
         foreach suffix {x i} {
@@ -444,78 +456,41 @@ proc parse_deck {key type output} {
             fail "ngspice swept ${name}_x over the wrong range in deck $key"
         }
     }
-    if {$type eq "nfet"} {
-        if {![dict exists $vectors drain_capacitance]} {
-            fail "ngspice gave no drain_capacitance in deck $key"
-        }
-        set values [numbers [dict get $vectors drain_capacitance] "drain_capacitance in deck $key"]
-        if {[llength $values] != 1 || [lindex $values 0] <= 0} {
-            fail "ngspice gave an unusable drain_capacitance in deck $key"
-        }
-        dict set result drain [expr {[lindex $values 0] * 1e15}]
+    if {![dict exists $vectors drain_capacitance]} {
+        fail "ngspice gave no drain_capacitance in deck $key"
     }
+    set values [numbers [dict get $vectors drain_capacitance] "drain_capacitance in deck $key"]
+    if {[llength $values] != 1 || [lindex $values 0] <= 0} {
+        fail "ngspice gave an unusable drain_capacitance in deck $key"
+    }
+    dict set result drain [expr {[lindex $values 0] * 1e15}]
     return $result
 }
 
 # MEASUREMENTS
-# Every deck holds one device at one corner. Results are kept for the whole run.
-proc deck_key {type width length corner} {
+# Every deck holds one nfet at one corner. Results are kept for the whole run.
+proc deck_key {width length corner} {
     lassign $corner process temperature
-    return [string map {- m} "${type}_${width}_${length}_${process}_$temperature"]
+    return [string map {- m} "nfet_${width}_${length}_${process}_$temperature"]
 }
 
-proc measure {specifications corners} {
+proc measure {width length corners} {
     global measured
     set decks {}
-    set types {}
-    foreach specification $specifications {
-        lassign $specification type width length
-        foreach corner $corners {
-            set key [deck_key $type $width $length $corner]
-            if {![info exists measured($key)] && ![dict exists $decks $key]} {
-                dict set decks $key [deck_text $type $width $length $corner $::library]
-                dict set types $key $type
-            }
+    foreach corner $corners {
+        set key [deck_key $width $length $corner]
+        if {![info exists measured($key)]} {
+            dict set decks $key [deck_text $width $length $corner $::library]
         }
     }
     dict for {key output} [run_decks $decks] {
-        set measured($key) [parse_deck $key [dict get $types $key] $output]
+        set measured($key) [parse_deck $key $output]
     }
     set result {}
-    foreach specification $specifications {
-        lassign $specification type width length
-        foreach corner $corners {
-            dict set result $specification $corner $measured([deck_key $type $width $length $corner])
-        }
+    foreach corner $corners {
+        dict set result $corner $measured([deck_key $width $length $corner])
     }
     return $result
-}
-
-proc probe_current {probe} {
-    set current [lindex [dict get $probe i] 0]
-    if {$current <= 0} {
-        fail "non-positive current $current A from ngspice"
-    }
-    return $current
-}
-
-# STACK POINT
-# Upper device with its source at Vx against the footer with its drain at Vx.
-proc stack_point {upper footer} {
-    set voltages [dict get $upper x]
-    set top [dict get $upper i]
-    set bottom [dict get $footer i]
-    for {set k 0} {$k < [llength $voltages] - 1} {incr k} {
-        set before [expr {[lindex $top $k] - [lindex $bottom $k]}]
-        set after [expr {[lindex $top $k+1] - [lindex $bottom $k+1]}]
-        if {$before >= 0 && $after < 0} {
-            set fraction [expr {$before / ($before - $after)}]
-            set node [expr {[lindex $voltages $k] + $fraction * ([lindex $voltages $k+1] - [lindex $voltages $k])}]
-            set current [expr {[lindex $bottom $k] + $fraction * ([lindex $bottom $k+1] - [lindex $bottom $k])}]
-            return [list $node $current]
-        }
-    }
-    fail "stack currents do not cross between 0 and [lindex $voltages end] V"
 }
 
 # READ STACK
@@ -536,8 +511,8 @@ proc discharge_integral {read} {
     return $total
 }
 
-proc rbl_capacitance {inputs drain} {
-    return [expr {$::rows * ([dict get $inputs cell_pitch] * [dict get $inputs wire_capacitance] + $drain)
+proc rbl_capacitance {inputs pitch drain} {
+    return [expr {$::rows * ($pitch * [dict get $inputs wire_capacitance] + $drain)
                   + [dict get $inputs sense_allowance]}]
 }
 
@@ -572,47 +547,17 @@ proc iterate {label start step one_sided} {
     fail "$label did not settle within $::step_limit steps (tried [join $tried {, }] um)"
 }
 
-proc stack_step {pull_up knob size} {
-    global minimum typical
-    if {$knob eq "width"} {
-        set specification [list nfet $size $minimum(nfet,length)]
-    } else {
-        set specification [list nfet $minimum(nfet,width) $size]
-    }
-    set probes [dict get [measure [list $specification] [list $typical]] $specification $typical]
-    lassign [stack_point [dict get $probes upper] [dict get $probes footer]] node current
-    set ratio [expr {$current / $pull_up}]
-    if {$knob eq "width"} {
-        set next [grid_up [expr {$size / $ratio}]]
-    } else {
-        set next [grid_up [expr {$size * $ratio}]]
-    }
-    return [dict create value $ratio corner $typical next $next node $node current $current]
-}
-
-proc write_step {pull_ups size} {
-    global minimum
-    set specification [list nfet $size $minimum(nfet,length)]
-    set ratios {}
-    dict for {corner probes} [dict get [measure [list $specification] [corners]] $specification] {
-        set access [probe_current [dict get $probes access]]
-        dict set ratios $corner [expr {$access / [dict get $pull_ups $corner]}]
-    }
-    lassign [worst_corner $ratios lowest] corner ratio
-    set next [expr {max($minimum(nfet,width), [grid_up [expr {$size * $::write_ratio / $ratio}]])}]
-    return [dict create value $ratio corner $corner next $next]
-}
-
 # The time at another width W' follows from the measured one, taking current and drain
 # charge as proportional to width: t(W') = fixed * J * W / W' + rows * drain * J.
-proc read_step {inputs size} {
+# The RBL pitch is the drawn height of the cell with the read stack at that width.
+proc read_step {inputs sizes size} {
     global minimum rows read_time
-    set specification [list nfet $size $minimum(nfet,length)]
+    set pitch [lindex [cell_size [with_read $sizes $size]] 1]
     set times {}
     set details {}
-    dict for {corner probes} [dict get [measure [list $specification] [corners]] $specification] {
+    dict for {corner probes} [measure $size $minimum(nfet,length) [corners]] {
         set drain [dict get $probes drain]
-        set capacitance [rbl_capacitance $inputs $drain]
+        set capacitance [rbl_capacitance $inputs $pitch $drain]
         set integral [discharge_integral [dict get $probes read]]
         dict set times $corner [expr {$capacitance * $integral * 1e-6}]
         dict set details $corner [list $capacitance $drain $integral]
@@ -625,7 +570,287 @@ proc read_step {inputs size} {
     }
     set fixed [expr {($capacitance - $rows * $drain) * $integral * 1e-6}]
     set next [expr {max($minimum(nfet,width), [grid_up [expr {$size * $fixed / ($read_time - $own)}]])}]
-    return [dict create value $time corner $corner next $next capacitance $capacitance drain $drain]
+    return [dict create value $time corner $corner next $next capacitance $capacitance drain $drain pitch $pitch]
+}
+
+proc with_read {sizes width} {
+    foreach name {NM5 NM6 NM7} {
+        dict set sizes $name [list $width $::minimum(nfet,length)]
+    }
+    return $sizes
+}
+
+# CELL SIZE
+# The drawn width and height of sram11t_cell come from the floorplan of the
+# layout scripts, which needs no Magic to run.
+proc cell_size {sizes} {
+    global cell_floorplan
+    if {![info exists cell_floorplan]} {
+        set path [file join $::repo cells layout.tcl]
+        require_file $path "layout script"
+        set cell_floorplan [interp create]
+        if {[catch {$cell_floorplan eval [list source $path]} message]} {
+            fail "$path: $message"
+        }
+    }
+    set um {}
+    dict for {name size} $sizes {
+        lassign $size width length
+        dict set um $name [list [expr {$width / 1000.0}] [expr {$length / 1000.0}]]
+    }
+    if {[catch {$cell_floorplan eval [list floorplan $um]} plan]} {
+        fail "floorplan: $plan"
+    }
+    return [list [dict get $plan width] [dict get $plan height]]
+}
+
+# SWEEP
+# Each candidate is a stack W and L for NM1 to NM4 and an access W for NA1
+# and NA2, with minimum pull-ups and read stack. The schematic unit is run
+# through the benches themselves at every corner.
+set sweep_figures {hold halfselect write leakage}
+set sweep_benches {
+    hold       {dc_margin.tcl hold geometry}   snm_mv
+    halfselect {dc_margin.tcl halfselect geometry} snm_mv
+    write      {write.tcl margin}              wm_mv
+    leakage    {leak.tcl}                      cell_pa
+}
+
+proc candidates {} {
+    global stack_widths stack_length access_widths first_sizes
+    set result [list $first_sizes]
+    foreach access $access_widths {
+        foreach stack $stack_widths {
+            lappend result [list $stack $stack_length $access]
+        }
+    }
+    return $result
+}
+
+proc candidate_sizes {candidate} {
+    global minimum
+    lassign $candidate stack_width stack_length access_width
+    set sizes {}
+    foreach {name type gate drain source body} $::devices {
+        switch -glob -- $name {
+            PM? {dict set sizes $name [list $minimum(pfet,width) $minimum(pfet,length)]}
+            NM[1-4] {dict set sizes $name [list $stack_width $stack_length]}
+            NA? {dict set sizes $name [list $access_width $minimum(nfet,length)]}
+            NM[5-7] {dict set sizes $name [list $minimum(nfet,width) $minimum(nfet,length)]}
+        }
+    }
+    return $sizes
+}
+
+proc candidate_label {candidate} {
+    lassign $candidate stack_width stack_length access_width
+    return "[format_um $stack_width]/[format_um $stack_length] [format_um $access_width]"
+}
+
+proc corner_name {corner} {
+    lassign $corner process temperature
+    return [string map {- m} "${process}_$temperature"]
+}
+
+# The run folder gets the kit models at the corner and the ngspice settings of
+# the sign-off runs, so that a figure here is the bench's on the schematic.
+proc bench_folder {folder netlist corner} {
+    global library supply
+    lassign $corner process temperature
+    file mkdir $folder
+    write_file [file join $folder header.spice] [join [list \
+        "* [corner_label $corner]" ".lib $library $process" ".option seed=1" \
+        ".temp $temperature" ".param vdd=[volts $supply]"] \n]\n
+    write_file [file join $folder .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]\n
+    return [list env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join $folder header.spice] \
+        SIGNOFF_NETLIST=$netlist SIGNOFF_VDD=[volts $supply] SIGNOFF_TEMP=$temperature \
+        SIGNOFF_CORNER=[corner_name $corner] SIGNOFF_SEED=1 SIGNOFF_WRITE_PULSE=1e-9]
+}
+
+proc bench_figure {output name what} {
+    set values [regexp -all -line -inline "^$name = (\\S+)\$" $output]
+    if {[llength $values] != 2} {
+        fail "$what printed [expr {[llength $values] / 2}] values of $name"
+    }
+    return [lindex [numbers [list [lindex $values 1]] "$name of $what"] 0]
+}
+
+proc run_sweep {} {
+    global sweep_benches typical
+    set commands {}
+    set names {}
+    foreach {figure command name} $sweep_benches {
+        dict set names $figure $name
+    }
+    set index 0
+    foreach candidate [candidates] {
+        set folder [file join $::workdir candidate[incr index]]
+        file mkdir $folder
+        set netlist [file join $folder sram11t_unit.spice]
+        write_file $netlist [netlist_text sram11t_unit [candidate_sizes $candidate] "the sweep"]
+        foreach corner [corners] {
+            foreach {figure command name} $sweep_benches {
+                if {$figure eq "leakage" && $corner ne $typical} {
+                    continue
+                }
+                set environment [bench_folder [file join $folder [corner_name $corner]_$figure] $netlist $corner]
+                set arguments [lassign $command script]
+                dict set commands [list $candidate $corner $figure] \
+                    [list {*}$environment [info nameofexecutable] [file join $::repo benches $script] {*}$arguments 2>@1]
+            }
+        }
+    }
+    set records {}
+    dict for {key result} [run_commands $commands] {
+        lassign $key candidate corner figure
+        lassign $result status output
+        set what "the $figure bench at [corner_label $corner] on [candidate_label $candidate]"
+        if {$status != 0} {
+            set tail [lrange [split [string trim $output] \n] end-2 end]
+            fail "$what failed (exit $status): [join $tail { / }]"
+        }
+        dict set records $candidate $corner $figure [bench_figure $output [dict get $names $figure] $what]
+    }
+    return $records
+}
+
+# SWEEP TABLE
+# One line a candidate and corner; leakage only at tt and 27 C.
+proc sweep_text {records} {
+    global typical
+    set lines [list \
+        "# generated by sizing/size_cell.tcl, do not edit" \
+        "# schematic sram11t_unit with the kit models at every corner, through benches/dc_margin.tcl hold and halfselect (geometry), benches/write.tcl margin and benches/leak.tcl" \
+        "# stack W/L um, access W um, corner, hold SNM mV, WL half-select SNM mV, write margin mV, leakage pA"]
+    dict for {candidate by_corner} $records {
+        foreach corner [corners] {
+            set values [dict get $by_corner $corner]
+            set leakage [expr {$corner eq $typical ? [format %.3f [dict get $values leakage]] : "-"}]
+            lappend lines [format "%-11s %-6s %-7s %8.2f %8.2f %7.1f %8s" \
+                [lindex [candidate_label $candidate] 0] [lindex [candidate_label $candidate] 1] [corner_name $corner] \
+                [dict get $values hold] [dict get $values halfselect] [dict get $values write] $leakage]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc parse_sweep {text origin} {
+    global typical
+    set names {}
+    foreach corner [corners] {
+        dict set names [corner_name $corner] $corner
+    }
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7 || ![regexp {^([0-9.]+)/([0-9.]+)$} [lindex $fields 0] -> stack_width stack_length]} {
+            fail "$origin line $number not understood: $line"
+        }
+        lassign $fields - access name hold halfselect write leakage
+        if {![dict exists $names $name]} {
+            fail "$origin line $number: unknown corner $name"
+        }
+        set corner [dict get $names $name]
+        set candidate [list [parse_um $stack_width "stack W"] [parse_um $stack_length "stack L"] [parse_um $access "access W"]]
+        if {[dict exists $records $candidate $corner]} {
+            fail "$origin line $number: [candidate_label $candidate] at [corner_label $corner] given twice"
+        }
+        set values {}
+        foreach figure {hold halfselect write} value [list $hold $halfselect $write] {
+            dict set values $figure [lindex [numbers [list $value] "$origin line $number"] 0]
+        }
+        if {$corner eq $typical} {
+            dict set values leakage [lindex [numbers [list $leakage] "$origin line $number"] 0]
+        } elseif {$leakage ne "-"} {
+            fail "$origin line $number: leakage is taken at [corner_label $typical] only"
+        }
+        dict set records $candidate $corner $values
+    }
+    if {![dict size $records]} {
+        fail "$origin holds no candidate"
+    }
+    dict for {candidate by_corner} $records {
+        foreach corner [corners] {
+            if {![dict exists $by_corner $corner]} {
+                fail "$origin has no line for [candidate_label $candidate] at [corner_label $corner]"
+            }
+        }
+    }
+    return $records
+}
+
+# CHOICE
+# Worst corner of each figure, and whether every target is met there.
+proc candidate_summary {by_corner} {
+    global targets typical
+    set summary {}
+    set meets 1
+    foreach figure {hold halfselect write} {
+        set values {}
+        dict for {corner figures} $by_corner {
+            dict set values $corner [dict get $figures $figure]
+        }
+        lassign [worst_corner $values lowest] corner value
+        dict set summary $figure [list $value $corner]
+        if {$value < [dict get $targets $figure]} {
+            set meets 0
+        }
+    }
+    set leakage [dict get $by_corner $typical leakage]
+    dict set summary leakage [list $leakage $typical]
+    if {$leakage > [dict get $targets leakage]} {
+        set meets 0
+    }
+    dict set summary meets $meets
+    return $summary
+}
+
+# The smallest drawn cell that meets every target; of equal areas, the one
+# with the larger worst half-select SNM.
+proc choose {records} {
+    set best {}
+    dict for {candidate by_corner} $records {
+        set summary [candidate_summary $by_corner]
+        if {![dict get $summary meets]} {
+            continue
+        }
+        lassign [cell_size [candidate_sizes $candidate]] width height
+        set area [expr {round($width * $height * 1e6)}]
+        set margin [lindex [dict get $summary halfselect] 0]
+        if {$best eq "" || $area < [lindex $best 1]
+            || ($area == [lindex $best 1] && $margin > [lindex $best 2])} {
+            set best [list $candidate $area $margin]
+        }
+    }
+    if {$best eq ""} {
+        fail "no candidate of the sweep meets every target ($::targets)"
+    }
+    return [lindex $best 0]
+}
+
+proc summary_lines {records} {
+    set lines [list [format "%-11s %-6s %-13s %-20s %-20s %-20s %-10s %s" \
+        stack access "cell um2" "hold mV" "half-select mV" "write mV" "leak pA" meets]]
+    dict for {candidate by_corner} $records {
+        set summary [candidate_summary $by_corner]
+        lassign [cell_size [candidate_sizes $candidate]] width height
+        set row [list [lindex [candidate_label $candidate] 0] [lindex [candidate_label $candidate] 1] \
+            [format %.2f [expr {$width * $height}]]]
+        foreach figure {hold halfselect write} {
+            lassign [dict get $summary $figure] value corner
+            lappend row "[format %.1f $value] [corner_name $corner]"
+        }
+        lappend row [format %.2f [lindex [dict get $summary leakage] 0]] [expr {[dict get $summary meets] ? "yes" : "no"}]
+        lappend lines [format "%-11s %-6s %-13s %-20s %-20s %-20s %-10s %s" {*}$row]
+    }
+    return $lines
 }
 
 # DERIVATION
@@ -637,7 +862,7 @@ proc read_inputs {path} {
             fail "$path: $message"
         }
         set inputs {}
-        foreach name {cell_pitch wire_capacitance sense_allowance} {
+        foreach name {wire_capacitance sense_allowance} {
             if {![$interpreter eval [list info exists $name]]} {
                 fail "$path does not set $name"
             }
@@ -653,72 +878,48 @@ proc read_inputs {path} {
     return $inputs
 }
 
-proc derive {inputs} {
-    global minimum typical
-    set width $minimum(nfet,width)
-    set length $minimum(nfet,length)
-    set pull_up [list pfet $minimum(pfet,width) $minimum(pfet,length)]
-
-    # single devices at minimum size, every corner
-    set measured [measure [list $pull_up [list nfet $width $length]] [corners]]
-    set trip_current [probe_current [dict get $measured $pull_up $typical trip]]
-    set write_currents {}
-    dict for {corner probes} [dict get $measured $pull_up] {
-        dict set write_currents $corner [probe_current [dict get $probes write]]
+# The read stack decks run first, so a broken ngspice stops the run before the sweep.
+proc derive {inputs records} {
+    global minimum
+    measure $minimum(nfet,width) $minimum(nfet,length) [corners]
+    if {$records eq ""} {
+        set records [run_sweep]
     }
+    set chosen [choose $records]
+    set summary [candidate_summary [dict get $records $chosen]]
+    set sizes [candidate_sizes $chosen]
 
-    # footed pull-down stack
-    # With a minimum pull-up the stack can need less than the minimum width. Its width then
-    # stays at the minimum and its length is raised instead until the currents match.
-    set first [stack_step $trip_current width $width]
-    if {[dict get $first next] >= $width} {
-        set stack [iterate "trip point stack width" $width [list stack_step $trip_current width] 0]
-        set stack_size [list [dict get $stack size] $length]
-        set stack_note "width from the stack current"
-    } else {
-        set stack [iterate "trip point stack length" $length [list stack_step $trip_current length] 0]
-        set stack_size [list $width [dict get $stack size]]
-        set stack_note "held at minimum width (needs W [format_um [dict get $first next]] um), length from the stack current"
+    set read [iterate "read stack" $minimum(nfet,width) [list read_step $inputs $sizes] 1]
+    set sizes [with_read $sizes [dict get $read size]]
+    lassign [cell_size $sizes] width height
+
+    set table {}
+    foreach {figure label unit} {hold "hold SNM" mV halfselect "WL half-select SNM" mV write "write margin" mV} {
+        lassign [dict get $summary $figure] value corner
+        lappend table [list "worst $label" ">= [dict get $::targets $figure] $unit" "[format %.1f $value] $unit" $corner]
     }
-
-    # access against the write
-    set access [iterate "write current ratio" $width [list write_step $write_currents] 1]
-
-    # read stack
-    set read [iterate "read stack" $width [list read_step $inputs] 1]
-
-    set sizes {}
-    foreach {name type gate drain source body} $::devices {
-        switch -glob -- $name {
-            PM? {dict set sizes $name [list $minimum(pfet,width) $minimum(pfet,length)]}
-            NM[1-4] {dict set sizes $name $stack_size}
-            NA? {dict set sizes $name [list [dict get $access size] $length]}
-            NM[5-7] {dict set sizes $name [list [dict get $read size] $length]}
-        }
-    }
-
-    set table [list \
-        [list "trip point stack In/Ip" "1.00 +- 1 %" [format %.3f [dict get $stack value]] [dict get $stack corner]] \
-        [list "write current ratio" ">= [format %.2f $::write_ratio]" [format %.3f [dict get $access value]] [dict get $access corner]] \
-        [list "read stack half discharge" "<= [format %.2f $::read_time] ns" "[format %.3f [dict get $read value]] ns" [dict get $read corner]]]
+    lassign [dict get $summary leakage] value corner
+    lappend table [list "leakage" "<= [dict get $::targets leakage] pA" "[format %.2f $value] pA" $corner]
+    lappend table [list "read stack half discharge" "<= [format %.2f $::read_time] ns" "[format %.3f [dict get $read value]] ns" [dict get $read corner]]
 
     set comments [list \
         [format "rbl capacitance %.2f fF at %s, estimated from drawn pitch %s um as %d x (%s um x %s fF/um + NM5 drain %.3f fF) + %s fF sense and keeper" \
-             [dict get $read capacitance] [corner_label [dict get $read corner]] [dict get $inputs cell_pitch] \
-             $::rows [dict get $inputs cell_pitch] [dict get $inputs wire_capacitance] [dict get $read drain] \
+             [dict get $read capacitance] [corner_label [dict get $read corner]] [dict get $read pitch] \
+             $::rows [dict get $read pitch] [dict get $inputs wire_capacitance] [dict get $read drain] \
              [dict get $inputs sense_allowance]] \
         "rbl capacitance to be replaced by the value measured on the extracted column" \
-        "NM1 to NM4 $stack_note"]
+        "NM1 to NM4 [format_um [lindex $chosen 0]]/[format_um [lindex $chosen 1]] and NA1 NA2 [format_um [lindex $chosen 2]] um: the smallest cell of the sweep in sizing/sram11t.sweep that meets every target" \
+        [format "drawn cell %s x %s um" [format %.3f $width] [format %.3f $height]]]
     foreach row $table {
         lassign $row name target value corner
         lappend comments "$name $value at [corner_label $corner] (target $target)"
     }
-    return [dict create sizes $sizes table $table comments $comments]
+    return [dict create sizes $sizes table $table comments $comments records $records]
 }
 
 proc print_table {table} {
     set format "%-28s %-14s %-12s %s"
-    puts [format $format ratio target value corner]
+    puts [format $format figure target value corner]
     foreach row $table {
         lassign $row name target value corner
         puts [format $format $name $target $value [corner_label $corner]]
@@ -727,13 +928,13 @@ proc print_table {table} {
 
 # MAIN
 proc parse_options {arguments} {
-    set options [dict create netlist 0 out "" sizes "" ngspice ngspice \
+    set options [dict create netlist 0 out "" sizes "" sweep "" ngspice ngspice jobs $::jobs_max \
         kit [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
             -netlist {dict set options netlist 1}
-            -kit - -out - -sizes - -ngspice {
+            -kit - -out - -sizes - -sweep - -ngspice - -jobs {
                 if {![llength $arguments]} {
                     fail "$option needs a value"
                 }
@@ -741,12 +942,18 @@ proc parse_options {arguments} {
                 dict set options [string range $option 1 end] $value
             }
             default {
-                fail "unknown option '$option' (use -netlist, -kit NAME, -out DIR, -sizes FILE, -ngspice CMD)"
+                fail "unknown option '$option' (use -netlist, -kit NAME, -out DIR, -sizes FILE, -sweep FILE, -ngspice CMD, -jobs N)"
             }
         }
     }
     if {[dict get $options sizes] ne "" && ![dict get $options netlist]} {
         fail "-sizes is read only with -netlist"
+    }
+    if {[dict get $options sweep] ne "" && [dict get $options netlist]} {
+        fail "-sweep is read only without -netlist"
+    }
+    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+        fail "-jobs '[dict get $options jobs]' is not a positive whole number"
     }
     return $options
 }
@@ -756,11 +963,13 @@ proc output_paths {out} {
     if {$out eq ""} {
         return [dict create \
             sizes [file join $repo sizing sram11t.sizes] \
+            sweep [file join $repo sizing sram11t.sweep] \
             cell [file join $repo cells sram11t_cell.spice] \
             unit [file join $repo cells sram11t_unit.spice]]
     }
     return [dict create \
         sizes [file join $out sram11t.sizes] \
+        sweep [file join $out sram11t.sweep] \
         cell [file join $out sram11t_cell.spice] \
         unit [file join $out sram11t_unit.spice]]
 }
@@ -774,6 +983,7 @@ proc netlists {paths sizes origin} {
 proc run {arguments} {
     global minimum
     set options [parse_options $arguments]
+    set ::jobs_max [dict get $options jobs]
     set files [kit_files [dict get $options kit]]
     set bins [read_bins [dict get $files models]]
     foreach type {nfet pfet} {
@@ -793,6 +1003,15 @@ proc run {arguments} {
         return
     }
 
+    # A recorded sweep is read instead of run when -sweep names one.
+    set records {}
+    if {[dict get $options sweep] ne ""} {
+        require_file [dict get $options sweep] "sweep table"
+        set records [parse_sweep [read_file [dict get $options sweep]] [dict get $options sweep]]
+    }
+    foreach candidate [candidates] {
+        check_sizes [candidate_sizes $candidate] $bins
+    }
     require_file [dict get $files library] "model library"
     set inputs [read_inputs [file join $::repo sizing inputs.tcl]]
     set ::library [dict get $files library]
@@ -801,14 +1020,18 @@ proc run {arguments} {
                        size_cell.[pid].[clock clicks]]
     file mkdir $::workdir
     try {
-        set result [derive $inputs]
+        set result [derive $inputs $records]
     } finally {
         file delete -force $::workdir
     }
     set sizes [dict get $result sizes]
     check_sizes $sizes $bins
-    set outputs [dict create [dict get $paths sizes] [sizes_text $sizes [dict get $result comments]]]
+    set outputs [dict create \
+        [dict get $paths sizes] [sizes_text $sizes [dict get $result comments]] \
+        [dict get $paths sweep] [sweep_text [dict get $result records]]]
     write_outputs [dict merge $outputs [netlists $paths $sizes [repo_label [dict get $paths sizes]]]]
+    puts [join [summary_lines [dict get $result records]] \n]
+    puts ""
     print_table [dict get $result table]
 }
 

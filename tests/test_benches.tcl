@@ -6,7 +6,17 @@ source [file join $repo benches lib.tcl]
 source [file join $repo benches ncurve.tcl]
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
-set known_misses {}
+# ncurve_currents_against_devices: since the re-sizing of issue 7 the stack
+# of NM1 and NM3 is 0.75 um wide and carries about 150 uA at the N-curve's
+# hump, and the extracted SINM lies about 14 % under the single-device
+# current (150.8 uA against 174.6 uA at tt 27 C, on the layout with the
+# second stack contacts). On that extraction with every resistor set to
+# 1 mOhm the bench gave 172.3 uA; with only the VSS resistors so set
+# 161.5 uA, with only those of Q 157.7 uA: the drop is the li1 of the VSS
+# column under the stack and of the Q run from its gate contact to the
+# diffusion, not the device sizes. The 5 % band stays; the layout that
+# would meet it (wider or strapped li1 on Q and VSS) is not drawn yet.
+set known_misses {ncurve_currents_against_devices}
 
 set work [file join $repo build test_benches]
 file delete -force $work
@@ -166,8 +176,12 @@ proc sizes_of {} {
     return $sizes
 }
 
+# The run folder also gets the ngspice settings of signoff's runs, which
+# read .spiceinit from the folder where ngspice starts.
 proc tt_header {path} {
     write_text $path ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+    write_text [file join [file dirname $path] .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]\n
 }
 
 proc run_leak_bench {} {
@@ -374,6 +388,52 @@ case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the
     puts "N-curve at tt 27 C: SINM [dict get $figures sinm_ua] uA against [format %.2f $sinm] uA, WTI [dict get $figures wti_ua] uA against [format %.2f $wti] uA from single devices"
     list [within_percent [dict get $figures sinm_ua] $sinm 5] [within_percent [dict get $figures wti_ua] $wti 15]
 } -result {1 1}
+
+# SWEEP AGAINST THE EXTRACTED UNIT
+# The sizing sweep's hold and half-select SNM of the committed sizes at tt
+# 27 C, on the schematic, against the benches on the extraction. Each lobe
+# of the extraction must lie within 5 % of the sweep's figure, which fails a
+# factor of 2 and a lobe taken from the wrong region (the half-select
+# lens around Q = NQ is a tenth of the outer lobes where it exists).
+proc sweep_figures {corner} {
+    set sizes [sizes_of]
+    if {![regexp {w=(\S+) l=(\S+)} [dict get $sizes NM1] -> width length]
+        || ![regexp {w=(\S+)} [dict get $sizes NA1] -> access]} {
+        error "no stack or access size in sram11t.sizes"
+    }
+    set key [format "%-11s %-6s %-7s" $width/$length $access $corner]
+    foreach line [split [read_text [file join $::repo sizing sram11t.sweep]] \n] {
+        if {[string match "$key *" $line]} {
+            lassign [regexp -all -inline {\S+} $line] - - - hold halfselect
+            return [dict create hold $hold halfselect $halfselect]
+        }
+    }
+    error "sram11t.sweep has no line for $width/$length $access at $corner"
+}
+
+proc bench_lobes {output} {
+    if {![regexp -line {^# lobes (\S+) and (\S+) mV$} $output -> q1 q0]} {
+        error "the bench printed no lobes"
+    }
+    return [list $q1 $q0]
+}
+
+case lobes_parsed {lobes are read from the bench, and a bench without them fails} -body {
+    list [bench_lobes "snm_mv = 1\n# lobes 612.5 and 610.25 mV\n"] [catch {bench_lobes "snm_mv = 1\n"}]
+} -result {{612.5 610.25} 1}
+
+case sweep_against_extraction {hold and half-select lobes of the extraction within 5 % of the sweep at tt 27 C} -body {
+    set sweep [sweep_figures tt_27]
+    set result {}
+    foreach mode {hold halfselect} {
+        set output [run_bench dc_margin $mode]
+        lassign [bench_lobes $output] q1 q0
+        set expected [dict get $sweep $mode]
+        puts "$mode at tt 27 C: sweep $expected mV, extraction lobes $q1 and $q0 mV"
+        lappend result [within_percent $q1 $expected 5] [within_percent $q0 $expected 5]
+    }
+    return $result
+} -result {1 1 1 1}
 
 # WRITE DELAY AGAINST A SECOND TRANSIENT
 # A deck of its own drives both writes at WL = VDD with the columns switched

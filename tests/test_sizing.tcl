@@ -119,9 +119,6 @@ proc within_band {estimate simulated} {
     expr {$simulated > 0 && $estimate >= $simulated && $estimate < 2 * $simulated ? "pass" : "fail"}
 }
 
-proc within_percent {reported simulated percent} {
-    expr {$simulated > 0 && abs($reported / $simulated - 1) <= $percent / 100.0 ? "pass" : "fail"}
-}
 
 proc read_verdict {output estimate} {
     if {[catch {printed $output half_time} values]} {
@@ -134,25 +131,6 @@ proc read_verdict {output estimate} {
     return [format "fail estimate %.3f ns, simulated %.3f ns" $estimate $simulated]
 }
 
-proc write_verdict {output reported} {
-    if {[catch {printed $output {i_access i_pull_up q_released}} values]} {
-        return "fail $values"
-    }
-    set i_access [dict get $values i_access]
-    set i_pull_up [dict get $values i_pull_up]
-    set q_released [dict get $values q_released]
-    if {$i_access <= 0 || $i_pull_up <= 0} {
-        return "fail access current $i_access A, pull-up current $i_pull_up A"
-    }
-    set simulated [expr {$i_access / $i_pull_up}]
-    if {[within_percent $reported $simulated 5] ne "pass"} {
-        return [format "fail reported %.3f, simulated %.3f" $reported $simulated]
-    }
-    if {$q_released >= $::supply / 2} {
-        return [format "fail Q released settles at %.3f V, not below %.3f V" $q_released [expr {$::supply / 2}]]
-    }
-    return pass
-}
 
 # DECKS
 # The three read devices discharge the script's RBL load from the supply, every gate high.
@@ -177,31 +155,6 @@ proc read_stack_deck {capacitance corner} {
         ".end"]
 }
 
-# Access and pull-up share Q, each through an ammeter. A second pair drives Q with no source.
-proc write_pair_deck {corner} {
-    set sizes [committed_sizes]
-    concat [deck_header "write pair" $corner] [list \
-        "vdd vdd 0 [volts $::supply]" \
-        "vwl wl 0 [volts [expr {$::supply - $::wordline_drop}]]" \
-        "vnq nq 0 0" \
-        "vbl bl 0 0" \
-        "vq q 0 [volts [expr {$::supply / 2}]]" \
-        "vaccess q q_access 0" \
-        "vpull_up q_pull_up q 0" \
-        [instance na1 NA1 nfet {q_access wl bl 0} $sizes] \
-        [instance pm1 PM1 pfet {q_pull_up nq vdd vdd} $sizes] \
-        [instance na1_released NA1 nfet {released wl bl 0} $sizes] \
-        [instance pm1_released PM1 pfet {released nq vdd vdd} $sizes] \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
-        "let i_access = i(vaccess)" \
-        "let i_pull_up = i(vpull_up)" \
-        "let q_released = v(released)" \
-        "print i_access i_pull_up q_released" \
-        ".endc" \
-        ".end"]
-}
 
 set netlists {sram11t_cell.spice sram11t_unit.spice}
 
@@ -336,36 +289,6 @@ case grid_rounding {sizes are rounded up to the 5 nm grid} -body {
 } -result {420 425 425 0.42 0.485 0.935}
 
 # SECOND METHOD
-# The footed inverter of the committed sizes, simulated as a whole at tt and 27 C.
-case inverter_trip {the footed inverter trips within 30 mV of 0.9 V} -body {
-    set sizes [parse_sizes [read_file sizing/sram11t.sizes] sram11t.sizes]
-    set folder [new_folder]
-    set deck [file join $folder inverter.spice]
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    write_file $deck [join [list \
-        "* footed inverter" \
-        ".lib $library tt" \
-        ".temp 27" \
-        "vsupply vdd 0 1.8" \
-        "vin in 0 0" \
-        "vfoot lw 0 1.8" \
-        "xpm1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=[format_um [lindex [dict get $sizes PM1] 0]] l=[format_um [lindex [dict get $sizes PM1] 1]]" \
-        "xnm1 out in foot 0 sky130_fd_pr__nfet_01v8 w=[format_um [lindex [dict get $sizes NM1] 0]] l=[format_um [lindex [dict get $sizes NM1] 1]]" \
-        "xnm3 foot lw 0 0 sky130_fd_pr__nfet_01v8 w=[format_um [lindex [dict get $sizes NM3] 0]] l=[format_um [lindex [dict get $sizes NM3] 1]]" \
-        ".control" \
-        "set num_threads=1" \
-        "dc vin 0 1.8 0.001" \
-        "let gap = v(out) - v(in)" \
-        "meas dc trip when gap=0" \
-        ".endc" \
-        ".end"] \n]\n
-    set output [exec ngspice -b $deck 2> [file join $folder stderr]]
-    if {![regexp -line {^trip\s*=\s*(\S+)} $output -> trip]} {
-        error "no trip point in ngspice output"
-    }
-    expr {abs($trip - 0.9) <= 0.030 ? "within" : "off by [format %.3f [expr {$trip - 0.9}]] V"}
-} -result within
-
 # The read stack as three devices in a transient, at the corner and load the script reported.
 case read_stack_transient {the half discharge estimate is at least the simulated time and under twice it} -body {
     lassign [reported "read stack half discharge"] estimate corner
@@ -376,37 +299,15 @@ case read_stack_transient {the half discharge estimate is at least the simulated
     read_verdict [simulate read_stack [read_stack_deck $capacitance $corner]] $estimate
 } -result pass
 
-case write_ratio_pair {access and pull-up on one Q give the reported write ratio within 5 % and pull Q low} -body {
-    lassign [reported "write current ratio"] ratio corner
-    write_verdict [simulate write_pair [write_pair_deck $corner]] $ratio
-} -result pass
 
 # COMPARISON EDGES
 case band_edges {the estimate fails at 0.99 and 2.0 times the simulated time and passes at 1.01 and 1.99} -body {
     lmap factor {0.99 1.01 1.99 2.0} {within_band [expr {$factor * 0.448}] 0.448}
 } -result {fail pass pass fail}
 
-case percent_edges {the ratio fails 5.1 % off either way and passes 4.9 % off either way} -body {
-    lmap factor {0.949 0.951 1.049 1.051} {within_percent [expr {$factor * 1.204}] 1.204 5}
-} -result {fail pass pass fail}
-
 case read_verdict_edges {a half discharge time printed by ngspice is judged by the band, in ns} -body {
     lmap estimate {0.443 0.453 0.891 0.897} {lindex [read_verdict "half_time = 4.48e-10" $estimate] 0}
 } -result {fail pass pass fail}
-
-case write_verdict_sense {Q released at or above 0.9 V fails even with the right ratio} -body {
-    lmap voltage {0.899 0.9 1.2} {
-        lindex [write_verdict "i_access = 1.204e-04\ni_pull_up = 1.0e-04\nq_released = $voltage" 1.204] 0
-    }
-} -result {pass fail fail}
-
-case write_verdict_swapped {swapped currents give the inverse ratio and fail} -body {
-    write_verdict "i_access = 1.0e-04\ni_pull_up = 1.204e-04\nq_released = 0.65" 1.204
-} -result {fail reported 1.204, simulated 0.831}
-
-case write_verdict_sign {a current of the wrong sign fails} -body {
-    write_verdict "i_access = -1.204e-04\ni_pull_up = -1.0e-04\nq_released = 0.65" 1.204
-} -result {fail access current -0.0001204 A, pull-up current -0.0001 A}
 
 # GARBLED MEASUREMENTS
 case read_measurement_failed {a half discharge that ngspice failed to measure fails} -body {
@@ -419,12 +320,6 @@ case read_measurement_garbled {a garbled or repeated half discharge time fails} 
         [read_verdict "half_time = ( 4.48e-10 4.49e-10 )" 0.526] \
         [read_verdict "" 0.526]
 } -result {{fail half_time: '4.4.8e-10' is not a number} {fail half_time: 'failed' is not a number} {fail ngspice printed 2 values of half_time} {fail ngspice printed no half_time}}
-
-case write_measurement_garbled {a missing or garbled write current fails} -body {
-    list [write_verdict "i_access = 1.204e-04\nq_released = 0.65" 1.204] \
-        [write_verdict "i_access = 1.204e-04\ni_pull_up = nan\nq_released = 0.65" 1.204] \
-        [write_verdict "i_access = 1.204e-04\ni_pull_up = 1.0e-04" 1.204]
-} -result {{fail ngspice printed no i_pull_up} {fail i_pull_up: 'nan' is not a number} {fail ngspice printed no q_released}}
 
 # REPRODUCTION
 case netlists_reproduce {-netlist on the committed sizes gives the committed netlists} -body {
@@ -441,8 +336,139 @@ case netlists_reproduce {-netlist on the committed sizes gives the committed net
 
 case drawn_pitch {the RBL estimate uses the drawn height of sram11t_cell} -body {
     set drawn [read_file [file join build mag sram11t_cell.size]]
-    set inputs [read_inputs [file join sizing inputs.tcl]]
-    expr {[dict get $inputs cell_pitch] == [lindex $drawn 1] ? "equal" : "pitch [dict get $inputs cell_pitch], drawn [lindex $drawn 1]"}
+    if {![regexp -line {^# rbl capacitance .* from drawn pitch ([0-9.]+) um} [read_file sizing/sram11t.sizes] -> pitch]} {
+        error "sram11t.sizes gives no drawn pitch"
+    }
+    expr {$pitch == [lindex $drawn 1] ? "equal" : "pitch $pitch, drawn [lindex $drawn 1]"}
 } -result equal
+
+# SWEEP
+# Figures of one candidate at every corner, each figure at its own value
+# everywhere but at one corner, where the value given for it stands.
+set minimum(nfet,width) 420
+set minimum(nfet,length) 150
+set minimum(pfet,width) 420
+set minimum(pfet,length) 150
+
+proc figures_at {low_corner low_values {base {hold 650 halfselect 300 write 600 leakage 15}}} {
+    set by_corner {}
+    foreach corner [corners] {
+        set values $base
+        if {$corner eq $low_corner} {
+            set values [dict merge $values $low_values]
+        }
+        dict set by_corner $corner $values
+    }
+    return $by_corner
+}
+
+# A small candidate with one figure at the given value at ss 125 C, beside
+# a larger one that meets every target.
+proc pick {figure value} {
+    set records [dict create \
+        {600 150 420} [figures_at {ss 125} [list $figure $value]] \
+        {1000 150 420} [figures_at {ss 125} {}]]
+    format_um [lindex [choose $records] 0]
+}
+
+case target_hold {hold SNM 499.99 mV at the worst corner loses, 500 mV wins} -body {
+    list [pick hold 499.99] [pick hold 500]
+} -result {1.00 0.60}
+
+case target_halfselect {half-select SNM 199.99 mV loses, 200 mV wins} -body {
+    list [pick halfselect 199.99] [pick halfselect 200]
+} -result {1.00 0.60}
+
+case target_write {write margin 399.99 mV loses, 400 mV wins} -body {
+    list [pick write 399.99] [pick write 400]
+} -result {1.00 0.60}
+
+case target_leakage {leakage 50.01 pA at tt 27 C loses, 50 pA wins} -body {
+    set records [dict create \
+        {600 150 420} [figures_at {tt 27} {leakage 50.01}] \
+        {1000 150 420} [figures_at {tt 27} {}]]
+    set lost [format_um [lindex [choose $records] 0]]
+    dict set records {600 150 420} [figures_at {tt 27} {leakage 50}]
+    list $lost [format_um [lindex [choose $records] 0]]
+} -result {1.00 0.60}
+
+case target_none {a sweep where no candidate meets every target fails} -body {
+    choose [dict create {600 150 420} [figures_at {sf 125} {halfselect 150}]]
+} -returnCodes error -match glob -result {no candidate of the sweep meets every target*}
+
+case summary_worst {the worst corner is found wherever it lies} -body {
+    set early [candidate_summary [figures_at {tt -40} {halfselect 210}]]
+    set late [candidate_summary [figures_at {fs 125} {halfselect 210}]]
+    list [dict get $early halfselect] [dict get $late halfselect]
+} -result {{210 {tt -40}} {210 {fs 125}}}
+
+case smallest_area {of two candidates that meet every target the smaller cell is chosen, in either order} -body {
+    set small [figures_at {ss 125} {}]
+    set large [figures_at {ss 125} {}]
+    list [choose [dict create {700 150 420} $small {900 150 420} $large]] \
+        [choose [dict create {900 150 420} $large {700 150 420} $small]]
+} -result {{700 150 420} {700 150 420}}
+
+case equal_area {of equal cells the larger worst half-select SNM wins, in either order} -body {
+    set weak [figures_at {sf 125} {halfselect 240}]
+    set strong [figures_at {sf 125} {halfselect 260}]
+    list [choose [dict create {500 150 485} $weak {500 150 420} $strong]] \
+        [choose [dict create {500 150 420} $strong {500 150 485} $weak]]
+} -result {{500 150 420} {500 150 420}}
+
+# SWEEP TABLE
+proc one_candidate_table {} {
+    sweep_text [dict create {800 150 420} [figures_at {sf 125} {halfselect 250}]]
+}
+
+case table_round_trip {a written table reads back to the same records} -body {
+    set records [dict create {800 150 420} [figures_at {sf 125} {halfselect 250.5}]]
+    set parsed [parse_sweep [sweep_text $records] demo]
+    list [dict keys $parsed] [dict get $parsed {800 150 420} {sf 125} halfselect] \
+        [expr {[sweep_text $parsed] eq [sweep_text $records]}]
+} -result {{{800 150 420}} 250.5 1}
+
+case table_garbled {a garbled, short or unknown-corner line fails} -body {
+    set text [one_candidate_table]
+    list [catch {parse_sweep [string map {"0.80/0.15" "0.80-0.15"} $text] demo}] \
+        [catch {parse_sweep [regsub -line {^(0.80/0.15 .* tt_27 .*)\s+\S+$} $text {\1}] demo}] \
+        [catch {parse_sweep [string map {ss_125 ss_85} $text] demo}] \
+        [catch {parse_sweep [string map {" 600.0 " " 6oo.0 "} $text] demo}]
+} -result {1 1 1 1}
+
+case table_missing_corner {a candidate without one of the eleven corners fails} -body {
+    parse_sweep [regsub -line {^0.80/0.15 .* ff_125 .*\n} [one_candidate_table] {}] demo
+} -returnCodes error -match glob -result {*no line for 0.80/0.15 0.42 at ff 125C}
+
+case table_repeated {a candidate and corner given twice fails} -body {
+    set text [one_candidate_table]
+    regexp -line {^0.80/0.15 .* fs_125 .*$} $text line
+    parse_sweep "$text$line\n" demo
+} -returnCodes error -match glob -result {*given twice}
+
+case table_leakage_corner {leakage printed at a corner other than tt 27 C fails} -body {
+    parse_sweep [regsub -line {^(0.80/0.15 .* fs_125 .*)\s+-$} [one_candidate_table] {\1 14.000}] demo
+} -returnCodes error -match glob -result {*leakage is taken at tt 27C only}
+
+case table_empty {a table of comments alone fails} -body {
+    parse_sweep "# generated\n" demo
+} -returnCodes error -match glob -result {*holds no candidate}
+
+case bench_figure_once {a figure printed twice, never or garbled fails} -body {
+    list [bench_figure "# x\nsnm_mv = 612.5\n" snm_mv demo] \
+        [catch {bench_figure "snm_mv = 1\nsnm_mv = 2\n" snm_mv demo}] \
+        [catch {bench_figure "wm_mv = 1\n" snm_mv demo}] \
+        [catch {bench_figure "snm_mv = 6.1.2\n" snm_mv demo}]
+} -result {612.5 1 1 1}
+
+# The committed sizes must follow from the committed sweep.
+case committed_choice {the committed sweep gives the committed stack and access sizes} -body {
+    set records [parse_sweep [read_file sizing/sram11t.sweep] sram11t.sweep]
+    lassign [choose $records] stack length access
+    set sizes [committed_sizes]
+    list [expr {[dict get $sizes NM1] eq [list $stack $length] && [dict get $sizes NM4] eq [list $stack $length]}] \
+        [expr {[dict get $sizes NA1] eq [list $access 150] && [dict get $sizes NA2] eq [list $access 150]}] \
+        [expr {[sweep_text $records] eq [read_file sizing/sram11t.sweep]}]
+} -result {1 1 1}
 
 finish
