@@ -137,7 +137,7 @@ proc worse_level {levels} {
 # strictly past VDD/2 is the new data, as in the write's decision. Where
 # the top of the window already holds the new data, no noise in the window
 # keeps the old state: capped at the top, whatever jumps follow between
-# new-data states (with a footer cut the sweep meets such a fold near
+# new-data states (with a footer cut the sweep meets such a fold at 1.4 to
 # 1.5 V). Without a jump one state holds over the whole window: capped at
 # the top where it ends on the new data, or the bottom of the window
 # (floor) where the old data outlives the sweep.

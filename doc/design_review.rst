@@ -51,8 +51,9 @@ gives the library's answer, with the test or run that covers it.
        tt_m40 and tt_125, and tests/test_write.tcl, which compares the
        bisection with a 5 mV WL sweep at tt 27 C. tests/test_butterfly.py
        holds the bistable write pair that must give a negative margin. The
-       weak_write fault is planted and not caught (352 mV at fs_m40 in the
-       fault run of make test on 2026-12-25), so it stays listed in
+       weak_write fault is planted and not caught (373.5 mV at fs_m40 at the
+       re-sized cell, 352 mV at the first sizes, each in the fault run of
+       the signoff run of make test on 2026-12-25), so it stays listed in
        signoff/pending.
    * - 4
      - A single dummy cell for the whole ring either ties WL and RWL to the
@@ -115,7 +116,9 @@ gives the library's answer, with the test or run that covers it.
      - The published table has its own bench (hold_published), and
        butterfly.py gives 0 for a missing lobe instead of an error.
      - tests/test_butterfly.py (unequal lobes in both orders, one crossing
-       giving 0, garbled, empty and missing curve files), the hold_published
+       giving 0, a curve that starts a fraction of a mV past the rail, five
+       crossings of half-select curves near a lost state, garbled, empty and
+       missing curve files), the hold_published
        bench at every corner, and tests/test_cell_dc.tcl, where Q = 1 is lost
        at DC with RW low. doc/signalling.rst gives the figures.
    * - 9
@@ -148,7 +151,8 @@ gives the library's answer, with the test or run that covers it.
        state it.
      - benches/leak.tcl sets gmin to 1e-15. tests/test_benches.tcl compares
        its figure at tt 27 C with the off currents of the devices and of the
-       two-device read stack in a deck of its own (14.69 against 14.74 pA).
+       two-device read stack in a deck of its own (14.73 against 14.78 pA in
+       the make test of 2026-12-25 at the re-sized cell).
        The run with both gmin values is not built yet.
    * - 12
      - A flip search stepped with alterparam and reset reloads the models at
@@ -160,9 +164,15 @@ gives the library's answer, with the test or run that covers it.
      - Under signoff's HSPICE-compatible ngspice mode every point after a
        flip needs gmin stepping, so each noise search runs a 10 mV sweep to
        find the flip and then the 1 mV sweep that is read, from the stored
-       states. Measured by hand in signoff's run folders on 2026-12-25: hold
-       3.3 s, read 2.7 s, and the whole write bench 14 s, of which the
-       bisection in one ngspice process takes 1.9 s.
+       state, one noise copy a deck. Each bench was timed, one after
+       another on the idle 8-core machine, on the extracted unit at tt 27 C
+       with the header of the signoff run of make test on 2026-12-25: hold
+       6.1 s, read 5.7 s, halfselect 7.2 s, hold_published 5.3 s, write
+       33.8 s (each bisection 4 to 6 s in one ngspice process, each set of
+       four write-mode curves about 8 s in one sweep), ncurve 1.7 s, leak
+       0.4 s and retention 17.7 s. In that signoff run the spec check took
+       730 s on 8 cores, most of it the write bench's 91 runs (11 corners
+       and 80 mismatch samples).
    * - 13
      - A Liberty file per corner from transient runs on tile16 (about 250
        runs a corner) would add 2 to 5 core hours to CI.
@@ -183,9 +193,13 @@ signoff/pending until it is built.
 Cases from the second review
 ----------------------------
 
-A second reading of the plan, without simulation, found three more cases. Each
-concerns a part that is not built yet, and its fix is a rule written into that
-part's description.
+A second reading of the plan, without simulation, found three more cases
+(the first three rows below). Each concerns a part that is not built yet,
+and its fix is a rule written into that part's description. A later review
+of the parts still to come and measurements at the review of the landed
+bitcell added cases 4 to 10 of the plan's second round (the rows after
+them), which the re-sizing of the bitcell answered where they concern the
+cell and its benches.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -222,3 +236,62 @@ part's description.
        every VSS rail meets the VSS port in metal and not only through the
        substrate. The ring, ring_taps.lydrc and the tile-level path check are
        not built yet (pending rows).
+   * - 4: A word line outside the write pulse P, with BL = NBL = 1 and both
+       footers on, reads the cell through both access devices. With the
+       first sizes (cell ratio near 0.07) the schematic lost the state at
+       sf 125 C and sf -40 C.
+     - The cells' word line is WL AND P, from one pulse generator a tile and
+       a WL gate on every row. The bitcell is also sized to keep a WL
+       half-select SNM of at least 200 mV at its worst corner.
+     - Cell side built. sizing/size_cell.tcl takes the half-select SNM at
+       every corner as a sizing target, and the halfselect bench
+       (benches/dc_margin.tcl halfselect) prints it with its noise-injection
+       cross-check on the extracted unit at all eleven corners, judged by
+       the own rows halfselect_snm (at least 200 mV) and halfselect_xcheck
+       in signoff/sram11t.toml. sram_write_pulse and sram_wl_gate are not
+       drawn yet (pending rows).
+   * - 5: Liberty from separate transient runs costs about 36 core-hours
+       over 11 corners.
+     - One ngspice process a corner with alter on sources and loads.
+     - Not built yet (pending row library:view:liberty).
+   * - 6: The pattern on tile16 at 11 corners plus two faults may not fit
+       60 minutes.
+     - The pattern issue times one extracted tile16 run first.
+     - Not built yet (pending rows of the pattern bench and tile16).
+   * - 7: The disturb bench has no finite result at -40 C, where the cut
+       state survives at DC.
+     - A bounded window printed as a lower bound, the measure in may_fail,
+       LW or RW forced by a source, and a hand check at 125 C.
+     - Not built yet (pending row library:bench:disturb).
+   * - 8: The hold and read butterflies forced a storage node of the intact
+       extracted cell, so the opposite inverter drove current into the
+       source through shared supply resistance, about 1 % optimistic.
+     - The transfer curves are taken with the loop broken at the gates.
+     - Built. benches/dc_margin.tcl drives one inverter's gates from a
+       source and leaves its output free, for hold, hold_published, read
+       and halfselect. The hold and read cross-check ratios of the signoff
+       run named in README.md lie within 1.003 of 1. tests/test_benches.tcl
+       compares the lobes of the extraction with the sizing sweep's
+       schematic figures at tt 27 C within 5 %.
+   * - 9: The footed pull-down was lengthened to 0.935 um for a trip point
+       at VDD/2, which doubled the cell width and lowered the worst hold SNM.
+     - The stack is sized by worst-corner margins per area.
+     - Built. sizing/size_cell.tcl runs the benches on the schematic unit at
+       all eleven corners for each candidate and keeps the smallest drawn
+       cell that meets the sizing targets; its table is
+       sizing/sram11t.sweep. README.md gives the chosen sizes and areas.
+   * - 10: With a footer cut both write butterfly methods stop at the sweep
+       window, and the write bench printed xcheck_ratio = 1.0 from two
+       capped values.
+     - The write geometry is cross-checked on the uncut write (both footers
+       on), and two capped values give no ratio and fail the bench.
+     - Built. benches/write.tcl runs the bisection, the butterfly and the
+       noise search on the uncut write too, and prints uncut_wm_mv,
+       uncut_butterfly_mv and xcheck_ratio from the uncut pair; the own
+       stretch rows uncut_write_margin and uncut_write_butterfly print the
+       first two at every corner. tests/test_write.tcl holds a capped pair
+       that must fail. On the weak_write fault's copy at ff -40 C the uncut
+       eye narrows to the data edge, the geometric margin is reported capped
+       and the window stands in for it, so the ratio there was 3.93 against
+       a noise search within 1.3 % of the edge value; tests/test_write.tcl
+       holds that pair as the listed miss uncut_edge_neck.

@@ -56,9 +56,9 @@ Hold margins
 
 The table gives the hold SNM of the extracted sram11t_unit at each corner
 under both tables, as the hold and hold_published benches printed it in the
-``signoff run signoff/sram11t.toml`` of ``make test`` on 2026-12-25
-(build/signoff/sram11t/spec). The lost state is the one whose butterfly lobe
-is missing, as benches/butterfly.py reported it.
+``signoff run signoff/sram11t.toml`` of ``make test`` on 2026-12-25 at the
+re-sized cell (build/signoff/sram11t/spec/values.csv). The lost state is the
+one whose butterfly lobe is missing, as benches/butterfly.py reported it.
 
 .. list-table:: Hold SNM (mV) of sram11t_unit
    :header-rows: 1
@@ -68,57 +68,227 @@ is missing, as benches/butterfly.py reported it.
      - Published table
      - State lost under the published table
    * - tt_27
-     - 723.14
+     - 706.03
      - 0
      - Q = 1
    * - tt_m40
-     - 764.44
-     - 138.47
+     - 730.69
+     - 130.45
      - none
    * - tt_125
-     - 629.82
+     - 661.67
      - 0
      - Q = 1
    * - ss_m40
-     - 769.59
-     - 220.13
+     - 742.11
+     - 212.65
      - none
    * - ss_125
-     - 667.95
+     - 685.94
      - 0
      - Q = 1
    * - ff_m40
-     - 741.99
-     - 49.21
+     - 706.18
+     - 39.46
      - none
    * - ff_125
-     - 583.76
+     - 631.51
      - 0
      - Q = 1
    * - sf_m40
-     - 701.18
-     - 239.25
+     - 647.34
+     - 211.37
      - none
    * - sf_125
-     - 674.86
+     - 631.75
      - 0
      - Q = 1
    * - fs_m40
-     - 746.11
-     - 8.68
+     - 762.5
+     - 7.04
      - none
    * - fs_125
-     - 565.09
+     - 667.15
      - 0
      - Q = 1
 
 At 27 C and 125 C the published hold loses Q = 1 at DC at every process
 corner, so under that table the cell is a dynamic memory for one data value.
 At -40 C the off NM4 stack leaks more than the pull-ups and the state
-survives, but with as little as 8.68 mV of margin at fs_m40. The library
-table keeps at least 565.09 mV (fs_125) against the 400 mV of hold_snm.
+survives, but with as little as 7.04 mV of margin at fs_m40. The library
+table keeps at least 631.51 mV (ff_125) against the 400 mV of hold_snm.
 
 The schematic-level check in tests/test_cell_dc.tcl shows the same loss on
 the generated netlist at tt and 27 C: with RW low, a cell started at Q = 1
 settles at Q = 0 in a DC operating point, while both states hold with both
 footers on. It prints its table in every ``make test``.
+
+How the butterflies are taken
+-----------------------------
+
+benches/dc_margin.tcl takes each transfer curve with the loop broken at the
+gates: the probe subcircuit's copy drives one inverter's gates from a
+source and leaves its output free, and one sweep of that source gives both
+curves from two copies. The earlier benches forced a storage node of the
+intact cell, so the opposite inverter drove tens of uA into the source
+through the supply resistance that both inverters share on the extracted
+netlist, which made the extracted hold SNM about 1 % optimistic. With the
+loop broken, the hold and read cross-check ratios (butterfly SNM over the
+DC noise-injection flip voltage) of the run above lie between 0.9995
+(fs_125) and 1.0021 (sf_125), against 1.0068 to 1.0116 with the node
+forced at the first sizes. Each noise search runs its stored state in a
+deck of its own, because gmin stepping at the flip of one copy re-solves
+the whole circuit and was seen to throw a second copy into its other state.
+
+WL half-select
+--------------
+
+A cell whose word line is high while BL = NBL = VDD and both footers are on
+(WL = 1, RWL = 0, LW = RW = 1) is read through both access devices, as a 6T
+cell is. In release 1 the WL gate keeps a WL outside the write pulse from
+reaching a cell (sram_wl_gate and sram_write_pulse are not drawn yet), but
+the next release's column mux puts every half-selected column in this
+state. The bitcell is therefore sized to keep at least 200 mV of this
+butterfly at its worst corner (a target of sizing/size_cell.tcl), and the
+halfselect bench prints it at every corner with its noise-injection
+cross-check; the own rows halfselect_snm (at least 200 mV) and
+halfselect_xcheck (0.9 to 1.11) of signoff/sram11t.toml hold them. With the
+first sizes (stack 0.42 / 0.935 um, access 0.485 um) the schematic cell lost
+the state at sf_m40 and sf_125.
+
+.. list-table:: WL half-select of sram11t_unit, signoff run of make test on 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - SNM (mV)
+     - xcheck_ratio
+   * - tt_27
+     - 323.85
+     - 1.0141
+   * - tt_m40
+     - 350.06
+     - 1.0136
+   * - tt_125
+     - 291.51
+     - 1.0145
+   * - ss_m40
+     - 381.87
+     - 1.0092
+   * - ss_125
+     - 334.01
+     - 1.0111
+   * - ff_m40
+     - 312.57
+     - 1.0170
+   * - ff_125
+     - 251.84
+     - 1.0183
+   * - sf_m40
+     - 261.46
+     - 1.0120
+   * - sf_125
+     - 204.33
+     - 1.0149
+   * - fs_m40
+     - 423.61
+     - 1.0150
+   * - fs_125
+     - 363.38
+     - 1.0134
+
+The half-select ratios lie 0.9 % to 1.8 % above 1, against 0.05 % to
+0.21 % for hold; the run above does not show why. The sizing sweep's
+schematic figure at tt 27 C (319.74 mV) lies within 1.3 % of both lobes of
+the extraction (323.85 and 323.86 mV in the test_benches run of the same
+make test).
+
+Write with both footers on
+--------------------------
+
+The write margin is VDD minus the lowest WL level that writes the cell
+within a 1 ns WL pulse, under the library's write signalling, where one
+footer is cut. With the footer cut the rising node has no pull-down, so no
+gate noise holds the old state: the write butterfly and its noise search
+both reach the end of their range, and the bench prints the library write's
+butterfly as capped at the sweep window. The noise search counts a sweep
+whose top already holds the new data as capped, although it meets a fold
+between two new-data states near 1.4 to 1.5 V further down. At sf_m40 the
+geometry finds a shallow neck of 1307.6 mV near the diagonal of that eye
+(its gap dips by about 26 mV from 1.88 V and rises to 1.92 V at the data
+edge), and prints it; the noise search there is capped, and no ratio is
+taken for the library write. Whether that neck is a real onset of a
+second state was not simulated.
+
+The write geometry is cross-checked on the uncut write instead: the same
+bit-line values with both footers on (LW = RW = 1, WL = VDD), a bench
+configuration chosen because its butterfly is finite, not a state that the
+write driver produces. Its geometric margin and its noise search give
+write.xcheck_ratio, and its margin shows what the footer cut buys.
+
+.. list-table:: Writes of sram11t_unit, signoff run of make test on 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - write_margin, library (mV)
+     - uncut write margin (mV)
+     - uncut butterfly (mV)
+     - write_xcheck (uncut)
+   * - tt_27
+     - 748.4
+     - 666.2
+     - 676.3
+     - 1.0162
+   * - tt_m40
+     - 735.6
+     - 678.5
+     - 689.4
+     - 1.013
+   * - tt_125
+     - 780.0
+     - 654.8
+     - 656.6
+     - 1.0173
+   * - ss_m40
+     - 670.6
+     - 624.5
+     - 686.0
+     - 1.0096
+   * - ss_125
+     - 693.0
+     - 585.8
+     - 643.6
+     - 1.0127
+   * - ff_m40
+     - 796.7
+     - 726.0
+     - 684.8
+     - 1.0213
+   * - ff_125
+     - 869.2
+     - 711.0
+     - 661.0
+     - 1.0256
+   * - sf_m40
+     - 890.8
+     - 846.8
+     - 651.9
+     - 1.0225
+   * - sf_125
+     - 917.6
+     - 816.1
+     - 647.2
+     - 1.0265
+   * - fs_m40
+     - 588.0
+     - 519.4
+     - 694.5
+     - 1.0116
+   * - fs_125
+     - 661.4
+     - 506.3
+     - 627.8
+     - 1.0134
+
+At every corner the footer cut buys write margin: the library write's
+margin lies 44.0 mV (sf_m40) to 158.2 mV (ff_125) above the uncut write's,
+which is weakest at fs_125 (506.3 mV).

@@ -9,7 +9,7 @@ source [file join $repo benches ncurve.tcl]
 # ncurve_currents_against_devices: since the re-sizing of issue 7 the stack
 # of NM1 and NM3 is 0.75 um wide and carries about 150 uA at the N-curve's
 # hump, and the extracted SINM lies about 14 % under the single-device
-# current (150.8 uA against 174.6 uA at tt 27 C, on the layout with the
+# current (150.8 uA against 175.2 uA at tt 27 C, on the layout with the
 # second stack contacts). On that extraction with every resistor set to
 # 1 mOhm the bench gave 172.3 uA; with only the VSS resistors so set
 # 161.5 uA, with only those of Q 157.7 uA: the drop is the li1 of the VSS

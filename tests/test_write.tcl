@@ -6,7 +6,8 @@ cd $repo
 source $bench
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
-set known_misses {}
+# uncut_edge_neck: see the case.
+set known_misses {uncut_edge_neck}
 
 # HELPERS
 proc fails {script} {
@@ -398,6 +399,31 @@ case uncut_neck_inside {butterfly.py finds the neck of the uncut tt write 1 insi
     cd $here
     list [dict get $values capped] [expr {abs([dict get $values margin_mv] - 786.7) < 0.5}]
 } -result {0 1}
+
+# Uncut write curves at WL = VDD from the write bench at ff -40 C on the
+# weak_write fault's copy (PM1 and PM2 at 1.68 um), in the fault run of the
+# signoff run of make test on 2026-12-25, copied unchanged. For write 1 the
+# eye narrows steadily from its 769 mV belly to 464.6 mV at the data edge
+# on the old state's side, so butterfly.py finds no neck inside the data
+# and reports both writes capped at the edge; the bench then takes the
+# window for them, and the ratio with that run's noise searches (458.5 and
+# 465.5 mV) was 3.93. The edge value lies within 1.3 % of the noise search.
+# Listed as a known miss: the stand-in for a capped geometric margin is not
+# settled (the design's own uncut writes all have a neck inside the data).
+case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a ratio inside the band} -body {
+    set folder [new_folder]
+    foreach write {one zero} {
+        foreach half {left right} {
+            file copy [file join $cases weak_write_uncut_ff_m40_${half}_$write.txt] [file join $folder uncut_${half}_$write.txt]
+        }
+    }
+    set here [pwd]
+    cd $folder
+    set geometric [dict create one [run_butterfly one uncut_] zero [run_butterfly zero uncut_]]
+    cd $here
+    set value [lindex [split [ratio $geometric [margins 458.5 0 465.5 0]] " "] end]
+    expr {$value >= 0.9 && $value <= 1.11}
+} -result 1
 
 case butterfly_garbled {a butterfly output with capped not 0 or 1 fails} -body {
     fails {parse_butterfly "margin_mv = 12\ncapped = yes\ncrossings = 1"}
