@@ -21,13 +21,16 @@ set vdd [dict get $context vdd]
 
 # DECKS
 # Copies 1 and 2 take the transfer curve of each inverter with its gates
-# driven from one shared source, in one sweep, and its output free. Forcing a storage node of the
-# intact cell instead makes the opposite inverter drive tens of uA into the
-# source through the supply resistance that both inverters share, which
-# lifts the extracted SNM by about 1 %. Copies 3 and 4 hold Q = 1 and Q = 0
-# while the noise source pushes each towards a flip. They run as two decks,
-# because the curve sweeps are slow to solve while the noise copies sit in
-# the same circuit.
+# driven from one shared source, in one sweep, and its output free. Forcing
+# a storage node of the intact cell instead makes the opposite inverter
+# drive tens of uA into the source through the supply resistance that both
+# inverters share, which lifts the extracted SNM by about 1 %. The noise
+# search below holds Q = 1 and Q = 0 in decks of their own, apart from the
+# curves, which are slow to solve beside a noise copy. Under mismatch every
+# copy draws its own devices, so in a sample run the two curves and the two
+# noise searches come from different cells. Each curve rests on the
+# devices of one half of the cell, which are independent draws within one
+# cell as well, and only snm_mv is judged at the samples.
 set bias ""
 dict for {name level} [dict get $signals $mode] {
     append bias "v$name $name 0 [expr {$level * $vdd}]\n"

@@ -198,19 +198,28 @@ proc check_sizes {sizes bins} {
 }
 
 # SIZES FILE
+# Line numbers and trimmed lines of a text, blank lines and # comments left
+# out
+proc data_lines {text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
 proc parse_sizes {text origin} {
     set types {}
     foreach {name type gate drain source body} $::devices {
         dict set types $name $type
     }
     set sizes {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [data_lines $text] {
         if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $line -> name width length]} {
             fail "$origin line $number not understood: $line"
         }
@@ -742,13 +751,7 @@ proc parse_sweep {text origin} {
         dict set names [corner_name $corner] $corner
     }
     set records {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [data_lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 7 || ![regexp {^([0-9.]+)/([0-9.]+)$} [lindex $fields 0] -> stack_width stack_length]} {
             fail "$origin line $number not understood: $line"
