@@ -95,9 +95,9 @@ if {$lost ne "none"} {
 set half [expr {$vdd / 2.0}]
 set window [format %.3f [expr {0.6 * $vdd}]]
 # One copy a deck: gmin stepping at the flip of one copy re-solves the
-# whole circuit and was seen to throw a second copy in the same deck into
-# its other state 27 mV before its own flip (read, tt -40 C, a mismatch
-# sample).
+# whole circuit. With both copies in one deck, a read run at tt -40 C (a
+# mismatch sample) had the Q = 0 copy flip in its 1 mV sweep together with
+# the Q = 1 copy, 27 mV before its flip in the 10 mV sweep.
 set copies {
     q1 {sign 1 nodeset "v(q)=VDD v(nq)=0" edge fall}
     q0 {sign -1 nodeset "v(q)=0 v(nq)=VDD" edge rise}

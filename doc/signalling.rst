@@ -138,7 +138,9 @@ DC noise-injection flip voltage) of the run above lie between 0.9995
 (fs_125) and 1.0021 (sf_125), against 1.0068 to 1.0116 with the node
 forced at the first sizes. Each noise search runs its stored state in a
 deck of its own, because gmin stepping at the flip of one copy re-solves
-the whole circuit and was seen to throw a second copy into its other state.
+the whole circuit: with both copies in one deck, a read run at tt_m40 (a
+mismatch sample) had the Q = 0 copy flip together with the Q = 1 copy,
+27 mV before its flip in the coarse sweep.
 
 WL half-select
 --------------
