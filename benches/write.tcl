@@ -445,10 +445,10 @@ destroy all
 
 # Write-mode curves of the intact cell at WL = VDD (copies 1 to 4, each
 # with one storage node on the same forcing source, so that one sweep gives
-# all four curves) and the noise copies, whose series sources favour the old state (copies 5 and 6).
-# The transfer curves and the noise search run as two decks, because every
-# point of a curve sweep is slow to solve while the noise copies sit in the
-# same circuit.
+# all four curves) and the noise copy of each write, whose series sources
+# favour the old state. The curves and each noise search run as decks of
+# their own, because every point of a curve sweep is slow to solve while a
+# noise copy sits in the same circuit.
 # Supplies of a write-mode deck at WL = VDD, and the column lines of each
 # write taken from the rails high and low.
 proc write_ports {write footers} {
@@ -495,54 +495,42 @@ wrdata ${prefix}right_zero.txt v(nq4)
 
 # The noise copy of one write, in a deck of its own: gmin stepping at a
 # jump of one copy re-solves the whole circuit and can throw a second copy
-# in the same deck into its other state.
-proc noise_deck {header vdd write footers} {
-    set deck [write_mode_deck "noise search of write $write, $footers footers" $header $vdd]
+# in the same deck into its other state. The sweep runs from top to bottom
+# in steps of step, from the nodes of nodeset, into the file named file.
+proc noise_sweep_deck {title header vdd write footers nodeset top bottom step file} {
     set ports [write_ports $write $footers]
     set sign [expr {$write eq "one" ? 1 : -1}]
-    set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
-    append deck "x1 $ports q nq gq gnq sram11t_probe
+    return "[write_mode_deck "$title of write $write, $footers footers" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
 el gnq nq noise 0 $sign
 er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
-.nodeset $old
-"
-    # Sweeping up from zero would follow the written state past the point
-    # where the old one appears, so the sweep runs down from the window's
-    # top and follows the old state until it vanishes. It goes on below
-    # zero so that a write left bistable gives a negative noise. Under the
-    # kit's HSPICE-compatible mode many points of this sweep need gmin
-    # stepping, so it runs in 10 mV steps and a second deck repeats the
-    # step that brackets the change in 1 mV steps.
-    append deck ".control
+.nodeset $nodeset
+.control
 set num_threads=1
-dc vnoise $vdd -$vdd -$::coarse_step
-wrdata [file_prefix $footers]noise_$write.txt v(q) v(nq)
+dc vnoise $top $bottom $step
+wrdata [file_prefix $footers]${file}_$write.txt v(q) v(nq)
 .endc
 .end
 "
-    return $deck
+}
+
+# Sweeping up from zero would follow the written state past the point where
+# the old one appears, so the sweep runs down from the window's top, from
+# the old data, and follows that state until it vanishes. It goes on below
+# zero so that a write left bistable gives a negative noise. Under the
+# kit's HSPICE-compatible mode many points of this sweep need gmin
+# stepping, so it runs in 10 mV steps and a second deck repeats the step
+# that brackets the change in 1 mV steps.
+proc noise_deck {header vdd write footers} {
+    set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
+    return [noise_sweep_deck "noise search" $header $vdd $write $footers $old $vdd -$vdd -$::coarse_step noise]
 }
 
 # The 1 mV sweep of one write's noise copy across the coarse step in which
-# its old state vanished, again from the old state at the top.
+# its old state vanished, from the last coarse row on the followed state.
 proc fine_deck {header vdd write last bottom footers} {
-    set ports [write_ports $write $footers]
-    set sign [expr {$write eq "one" ? 1 : -1}]
     lassign $last top q nq
-    set old "v(q)=$q v(nq)=$nq"
-    return "[write_mode_deck "fine noise search of write $write, $footers footers" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
-el gnq nq noise 0 $sign
-er gq q noise 0 [expr {-$sign}]
-vnoise noise 0 0
-.nodeset $old
-.control
-set num_threads=1
-dc vnoise $top $bottom -0.001
-wrdata [file_prefix $footers]fine_$write.txt v(q) v(nq)
-.endc
-.end
-"
+    return [noise_sweep_deck "fine noise search" $header $vdd $write $footers "v(q)=$q v(nq)=$nq" $top $bottom -0.001 fine]
 }
 
 proc run_butterfly {write {prefix ""}} {

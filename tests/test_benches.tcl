@@ -395,20 +395,23 @@ case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the
 # of the extraction must lie within 5 % of the sweep's figure, which fails a
 # factor of 2 and a lobe taken from the wrong region (the half-select
 # lens around Q = NQ is a tenth of the outer lobes where it exists).
+# The sizes file and the sweep table are read by the sizing script's own
+# parsers, in an interpreter of their own.
 proc sweep_figures {corner} {
-    set sizes [sizes_of]
-    if {![regexp {w=(\S+) l=(\S+)} [dict get $sizes NM1] -> width length]
-        || ![regexp {w=(\S+)} [dict get $sizes NA1] -> access]} {
-        error "no stack or access size in sram11t.sizes"
+    set sizing [interp create]
+    try {
+        $sizing eval [list set argv0 ""]
+        $sizing eval [list source [file join $::repo sizing size_cell.tcl]]
+        set sizes [$sizing eval [list parse_sizes [read_text [file join $::repo sizing sram11t.sizes]] sram11t.sizes]]
+        set records [$sizing eval [list parse_sweep [read_text [file join $::repo sizing sram11t.sweep]] sram11t.sweep]]
+    } finally {
+        interp delete $sizing
     }
-    set key [format "%-11s %-6s %-7s" $width/$length $access $corner]
-    foreach line [split [read_text [file join $::repo sizing sram11t.sweep]] \n] {
-        if {[string match "$key *" $line]} {
-            lassign [regexp -all -inline {\S+} $line] - - - hold halfselect
-            return [dict create hold $hold halfselect $halfselect]
-        }
+    set candidate [list {*}[dict get $sizes NM1] [lindex [dict get $sizes NA1] 0]]
+    if {![dict exists $records $candidate $corner]} {
+        error "sram11t.sweep has no line for the committed sizes ($candidate nm) at $corner"
     }
-    error "sram11t.sweep has no line for $width/$length $access at $corner"
+    return [dict get $records $candidate $corner]
 }
 
 proc bench_lobes {output} {
@@ -423,7 +426,7 @@ case lobes_parsed {lobes are read from the bench, and a bench without them fails
 } -result {{612.5 610.25} 1}
 
 case sweep_against_extraction {hold and half-select lobes of the extraction within 5 % of the sweep at tt 27 C} -body {
-    set sweep [sweep_figures tt_27]
+    set sweep [sweep_figures {tt 27}]
     set result {}
     foreach mode {hold halfselect} {
         set output [run_bench dc_margin $mode]
