@@ -1,22 +1,19 @@
-# Hold, published hold, read and WL half-select margins of sram11t_unit: the
-# butterfly with the loop broken at the gates and, beside it, the series noise
-# that flips each stored state.
-# Usage: tclsh benches/dc_margin.tcl hold|hold_published|read|halfselect [geometry]
+# Hold, published hold, read and WL half-select margins of a bitcell unit:
+# the butterfly with the loop broken at the gates and, beside it, the series
+# noise that flips each stored state.
+# Usage: tclsh benches/dc_margin.tcl CELL STATE [geometry]
 # where geometry leaves out the noise search, for the sizing sweep.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-lassign $argv mode check
-set signals {
-    hold           {wl 0 rwl 0 lw 1 rw 1}
-    hold_published {wl 0 rwl 0 lw 1 rw 0}
-    read           {wl 0 rwl 1 lw 1 rw 1}
-    halfselect     {wl 1 rwl 0 lw 1 rw 1}
+lassign $argv cell mode check
+if {[llength $argv] < 2 || [llength $argv] > 3 || $check ni {"" geometry}} {
+    fail "usage: dc_margin.tcl CELL STATE \[geometry\]"
 }
-if {![dict exists $signals $mode] || [llength $argv] > 2 || $check ni {"" geometry}} {
-    fail "usage: dc_margin.tcl hold|hold_published|read|halfselect \[geometry\]"
+if {[catch {state_levels $cell $mode} levels]} {
+    fail $levels
 }
-set context [prepare_bench]
+set context [prepare_bench $cell]
 set vdd [dict get $context vdd]
 
 # DECKS
@@ -31,21 +28,15 @@ set vdd [dict get $context vdd]
 # noise searches come from different cells. Each curve rests on the
 # devices of one half of the cell, which are independent draws within one
 # cell as well, and only snm_mv is judged at the samples.
-set bias ""
-dict for {name level} [dict get $signals $mode] {
-    append bias "v$name $name 0 [expr {$level * $vdd}]\n"
-}
-set ports "bl nbl rbl lw rw wl rwl vdd 0"
-set common "* sram11t_unit $mode margin
+set ports [port_nodes $cell]
+set probe [probe_name $cell]
+set common "* $cell $mode margin
 .include [dict get $context header]
 .include probe.spice
 vvdd vdd 0 $vdd
-vbl bl 0 $vdd
-vnbl nbl 0 $vdd
-vrbl rbl 0 $vdd
-$bias"
-write_text ${mode}_curves.sp "${common}x1 $ports q1 nq1 q1 force sram11t_probe
-x2 $ports q2 nq2 force nq2 sram11t_probe
+[line_sources $levels $vdd]"
+write_text ${mode}_curves.sp "${common}x1 $ports q1 nq1 q1 force $probe
+x2 $ports q2 nq2 force nq2 $probe
 vforce force 0 0
 .control
 set num_threads=1
@@ -102,8 +93,8 @@ set copies {
     q1 {sign 1 nodeset "v(q)=VDD v(nq)=0" edge fall}
     q0 {sign -1 nodeset "v(q)=0 v(nq)=VDD" edge rise}
 }
-proc noise_copy {ports vdd sign nodeset} {
-    return "x3 $ports q nq gq gnq sram11t_probe
+proc noise_copy {ports probe vdd sign nodeset} {
+    return "x3 $ports q nq gq gnq $probe
 e3l gnq nq noise 0 $sign
 e3r gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
@@ -112,7 +103,7 @@ vnoise noise 0 0
 }
 set flips [dict create]
 dict for {state copy} $copies {
-    set noise_copy [noise_copy $ports $vdd [dict get $copy sign] [dict get $copy nodeset]]
+    set noise_copy [noise_copy $ports $probe $vdd [dict get $copy sign] [dict get $copy nodeset]]
     set edge [dict get $copy edge]
     write_text ${mode}_coarse_$state.sp "${common}${noise_copy}.control
 set num_threads=1

@@ -1,27 +1,34 @@
-# Standby current of sram11t_unit in hold with the bit lines and RBL
-# precharged: the current of VDD, BL, NBL and RBL, worse stored state.
+# Standby current of a bitcell unit in hold with the bit lines and RBL
+# precharged: the current of VDD and of every precharged line, worse stored
+# state.
+# Usage: tclsh benches/leak.tcl CELL
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-set context [prepare_bench]
+if {[llength $argv] != 1} {
+    fail "usage: leak.tcl CELL"
+}
+set cell [lindex $argv 0]
+set context [prepare_bench $cell]
 set vdd [dict get $context vdd]
+set levels [state_levels $cell hold]
+set measured [dict get [cell_entry $cell] leakage]
 
 # One copy for each stored state, each with supplies of its own. ngspice's
 # default gmin would put 1.8 pA across every junction, so it is set to 1e-15.
-set deck "* sram11t_unit standby leakage
+set deck "* $cell standby leakage
 .include [dict get $context header]
 .include probe.spice
 .option gmin=1e-15
-vwl wl 0 0
-vrwl rwl 0 0
-vlw lw 0 $vdd
-vrw rw 0 $vdd
-"
+[line_sources $levels $vdd $measured]"
 foreach state {q1 q0} {
-    foreach supply {vdd bl nbl rbl} {
-        append deck "v${supply}_$state ${supply}_$state 0 $vdd\n"
+    set nodes {}
+    foreach port $measured {
+        set line [string tolower $port]
+        append deck "v${line}_$state ${line}_$state 0 $vdd\n"
+        dict set nodes $port ${line}_$state
     }
-    append deck "x$state bl_$state nbl_$state rbl_$state lw rw wl rwl vdd_$state 0 q_$state nq_$state q_$state nq_$state sram11t_probe\n"
+    append deck "x$state [port_nodes $cell $nodes] q_$state nq_$state q_$state nq_$state [probe_name $cell]\n"
 }
 append deck ".nodeset v(q_q1)=$vdd v(nq_q1)=0 v(q_q0)=0 v(nq_q0)=$vdd
 .control
@@ -29,7 +36,8 @@ set num_threads=1
 op
 "
 foreach state {q1 q0} {
-    append deck "let leak_$state = -(i(vvdd_$state) + i(vbl_$state) + i(vnbl_$state) + i(vrbl_$state))
+    set sum [join [lmap port $measured {format "i(v%s_%s)" [string tolower $port] $state}] " + "]
+    append deck "let leak_$state = -($sum)
 let stored_$state = v(q_$state) - v(nq_$state)
 print leak_$state stored_$state
 "

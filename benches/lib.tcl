@@ -26,6 +26,119 @@ proc write_text {path text} {
     close $channel
 }
 
+# CELLS
+# Port order of each unit and the level of every line in each DC state, 1
+# for VDD. A write set gives the column lines of write one and write zero;
+# the lines that it leaves out keep their hold levels. The leakage lines are
+# those whose current the leak bench sums in hold.
+set cells {
+    sram11t_unit {
+        ports {BL NBL RBL LW RW WL RWL VDD VSS}
+        states {
+            hold           {BL 1 NBL 1 RBL 1 WL 0 RWL 0 LW 1 RW 1}
+            hold_published {BL 1 NBL 1 RBL 1 WL 0 RWL 0 LW 1 RW 0}
+            read           {BL 1 NBL 1 RBL 1 WL 0 RWL 1 LW 1 RW 1}
+            halfselect     {BL 1 NBL 1 RBL 1 WL 1 RWL 0 LW 1 RW 1}
+        }
+        leakage {VDD BL NBL RBL}
+        writes {
+            library {one {BL 1 NBL 0 LW 0 RW 1} zero {BL 0 NBL 1 LW 1 RW 0} prefix "" xcheck 0}
+            uncut   {one {BL 1 NBL 0 LW 1 RW 1} zero {BL 0 NBL 1 LW 1 RW 1} prefix uncut_ xcheck 1}
+        }
+    }
+    sram6t_unit {
+        ports {BL NBL WL VDD VSS}
+        states {
+            hold {BL 1 NBL 1 WL 0}
+            read {BL 1 NBL 1 WL 1}
+        }
+        leakage {VDD BL NBL}
+        writes {
+            library {one {BL 1 NBL 0} zero {BL 0 NBL 1} prefix "" xcheck 1}
+        }
+    }
+}
+
+proc cell_entry {cell} {
+    if {![dict exists $::cells $cell]} {
+        error "unknown cell '$cell' (known: [join [dict keys $::cells] {, }])"
+    }
+    return [dict get $::cells $cell]
+}
+
+# every port but the supplies
+proc signal_ports {cell} {
+    return [lmap port [dict get [cell_entry $cell] ports] {
+        if {$port in {VDD VSS}} continue
+        set port
+    }]
+}
+
+proc probe_name {cell} {
+    return [string map {_unit _probe} $cell]
+}
+
+proc states {cell} {
+    return [dict keys [dict get [cell_entry $cell] states]]
+}
+
+# Levels of one state, which must give every signal port once
+proc state_levels {cell state} {
+    set states [dict get [cell_entry $cell] states]
+    if {![dict exists $states $state]} {
+        error "$cell has no state '$state' (known: [join [dict keys $states] {, }])"
+    }
+    set levels [dict get $states $state]
+    if {[lsort [dict keys $levels]] ne [lsort [signal_ports $cell]] || [llength $levels] != 2 * [llength [signal_ports $cell]]} {
+        error "state $state of $cell does not give each of [signal_ports $cell] once"
+    }
+    dict for {port level} $levels {
+        if {$level ni {0 1}} {
+            error "state $state of $cell sets $port to '$level', not 0 or 1"
+        }
+    }
+    return $levels
+}
+
+proc write_sets {cell} {
+    return [dict keys [dict get [cell_entry $cell] writes]]
+}
+
+proc write_set {cell kind} {
+    set writes [dict get [cell_entry $cell] writes]
+    if {![dict exists $writes $kind]} {
+        error "$cell has no write set '$kind' (known: [join [dict keys $writes] {, }])"
+    }
+    return [dict get $writes $kind]
+}
+
+# Nodes of an instance in the cell's port order: VDD on vdd, VSS on ground,
+# every other port on the node that nodes gives or on its own name.
+proc port_nodes {cell {nodes {}}} {
+    set result {}
+    foreach port [dict get [cell_entry $cell] ports] {
+        if {[dict exists $nodes $port]} {
+            lappend result [dict get $nodes $port]
+        } elseif {$port eq "VSS"} {
+            lappend result 0
+        } else {
+            lappend result [string tolower $port]
+        }
+    }
+    return [join $result]
+}
+
+# One source a line, at the line's level of VDD, lines in skip left out
+proc line_sources {levels vdd {skip {}}} {
+    set text ""
+    dict for {port level} $levels {
+        if {$port in $skip} continue
+        set line [string tolower $port]
+        append text "v$line $line 0 [expr {$level * $vdd}]\n"
+    }
+    return $text
+}
+
 # ENVIRONMENT
 proc bench_context {} {
     set context [dict create]
@@ -72,6 +185,10 @@ proc probe_netlist {text cell probe} {
     set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+$cell\\s"]
     if {$start < 0} {
         error "no subckt $cell in the netlist"
+    }
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
+    if {[string toupper $ports] ne [dict get [cell_entry $cell] ports]} {
+        error "subckt $cell has the ports '$ports', not [dict get [cell_entry $cell] ports]"
     }
     set out {}
     set moved {gq 0 gnq 0}
@@ -134,10 +251,13 @@ proc probe_netlist {text cell probe} {
 }
 
 # Reads the environment, moves to the run folder and writes probe.spice.
-proc prepare_bench {} {
+proc prepare_bench {cell} {
+    if {[catch {cell_entry $cell} message]} {
+        fail $message
+    }
     set context [bench_context]
     cd [dict get $context dir]
-    if {[catch {probe_netlist [read_text [dict get $context netlist]] sram11t_unit sram11t_probe} probe]} {
+    if {[catch {probe_netlist [read_text [dict get $context netlist]] $cell [probe_name $cell]} probe]} {
         fail $probe
     }
     write_text probe.spice [dict get $probe text]

@@ -1,5 +1,6 @@
-# N-curve of sram11t_unit in read mode: a source on Q swept from 0 to VDD,
+# N-curve of a bitcell unit in read mode: a source on Q swept from 0 to VDD,
 # its current into the cell read against its voltage.
+# Usage: tclsh benches/ncurve.tcl CELL
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -70,20 +71,17 @@ proc read_points {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set context [prepare_bench]
+    if {[llength $argv] != 1} {
+        fail "usage: ncurve.tcl CELL"
+    }
+    set cell [lindex $argv 0]
+    set context [prepare_bench $cell]
     set vdd [dict get $context vdd]
-    write_text ncurve.sp "* sram11t_unit read-mode N-curve
+    write_text ncurve.sp "* $cell read-mode N-curve
 .include [dict get $context header]
 .include probe.spice
 vvdd vdd 0 $vdd
-vbl bl 0 $vdd
-vnbl nbl 0 $vdd
-vrbl rbl 0 $vdd
-vwl wl 0 0
-vrwl rwl 0 $vdd
-vlw lw 0 $vdd
-vrw rw 0 $vdd
-x1 bl nbl rbl lw rw wl rwl vdd 0 q nq q nq sram11t_probe
+[line_sources [state_levels $cell read] $vdd]x1 [port_nodes $cell] q nq q nq [probe_name $cell]
 vq q 0 0
 .control
 set num_threads=1

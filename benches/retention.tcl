@@ -1,6 +1,7 @@
-# Data retention voltage of sram11t_unit: the lowest supply on a 10 mV grid
+# Data retention voltage of a bitcell unit: the lowest supply on a 10 mV grid
 # at which the hold butterfly still has both lobes, so that both stored
 # states keep a hold SNM above zero.
+# Usage: tclsh benches/retention.tcl CELL
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -8,22 +9,34 @@ set step 0.01
 set coarse_step 0.1
 set lowest 0.05
 
-set context [prepare_bench]
+if {[llength $argv] != 1} {
+    fail "usage: retention.tcl CELL"
+}
+set cell [lindex $argv 0]
+set context [prepare_bench $cell]
 set vdd [dict get $context vdd]
 
 # Every control line and bit line follows the supply, as in hold. The two
 # transfer curves are taken at each supply of a list in one ngspice run.
 proc sweep_supplies {name supplies} {
-    global context vdd
-    set deck "* sram11t_unit data retention voltage
+    global context vdd cell
+    set high {}
+    set low {}
+    dict for {port level} [state_levels $cell hold] {
+        if {$level} {
+            dict set high $port vdd
+        } else {
+            dict set low $port 0
+        }
+    }
+    set ports [port_nodes $cell $high]
+    set deck "* $cell data retention voltage
 .include [dict get $context header]
 .include probe.spice
 vvdd vdd 0 $vdd
-vwl wl 0 0
-vrwl rwl 0 0
-x1 vdd vdd vdd vdd vdd wl rwl vdd 0 q1 nq1 q1 nq1 sram11t_probe
+[line_sources $low $vdd]x1 $ports q1 nq1 q1 nq1 [probe_name $cell]
 vforce1 nq1 0 0
-x2 vdd vdd vdd vdd vdd wl rwl vdd 0 q2 nq2 q2 nq2 sram11t_probe
+x2 $ports q2 nq2 q2 nq2 [probe_name $cell]
 vforce2 q2 0 0
 .control
 set num_threads=1

@@ -1,16 +1,14 @@
+# Write margin, delay and write butterfly of a bitcell unit, for each write
+# set of the cell in benches/lib.tcl.
+# Usage: tclsh benches/write.tcl CELL [margin]
+# where margin stops after the first set's bisection, for the sizing sweep.
+
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
+# The 11T cell's library write cuts a footer, and there both butterfly
+# methods stop at the sweep window, so its cross-check runs on the uncut
+# set, both footers on, which no write driver produces.
 set writes {one zero}
-set bit_lines {one {bl 1 nbl 0} zero {bl 0 nbl 1}}
-
-# Footer levels during a write. With a footer cut both butterfly methods
-# stop at the sweep window, so the cross-check runs on the uncut set, both
-# footers on. No write driver produces it.
-set footer_levels {
-    library {one {lw 0 rw 1} zero {lw 1 rw 0}}
-    uncut   {one {lw 1 rw 1} zero {lw 1 rw 1}}
-}
-set prefixes {library {} uncut uncut_}  ;# of files and figures
 set wl_cap 2.5
 set bisection_steps 12
 set resolution 1e-3
@@ -309,40 +307,54 @@ proc seconds {value} {
     return [format %.6g $value]
 }
 
-# Levels of BL, NBL, LW and RW, 1 for VDD, during one write
-proc line_levels {write footers} {
-    return [dict merge [dict get $::bit_lines $write] [dict get $::footer_levels $footers $write]]
+# Levels of the column lines, 1 for VDD, during one write of a set
+proc line_levels {cell write kind} {
+    return [dict get [write_set $cell $kind] $write]
 }
 
-proc file_prefix {footers} {
-    return [dict get $::prefixes $footers]
+# Levels of the lines that a write set leaves out, but WL
+proc idle_levels {cell kind} {
+    set idle [state_levels $cell hold]
+    foreach port [concat WL [dict keys [line_levels $cell one $kind]] [dict keys [line_levels $cell zero $kind]]] {
+        dict unset idle $port
+    }
+    return $idle
+}
+
+proc file_prefix {cell kind} {
+    return [dict get [write_set $cell $kind] prefix]
 }
 
 # Two intact cells, one per write. Each starts in hold with the old state,
-# takes its column lines to the write values, gets a WL pulse and returns
-# to hold to settle. The pulse width is taken between the 50 % points.
-proc transient_circuit {header pulse vdd footers} {
+# takes its column lines from their hold levels to the write values, gets a
+# WL pulse and returns to hold to settle. The pulse width is taken between
+# the 50 % points.
+proc transient_circuit {cell header pulse vdd kind} {
     global edge column_switch wl_start settle
     set wl_end [expr {$wl_start + $edge + $pulse}]
     set release [expr {$wl_end + 2 * $edge}]
     set stop [expr {$release + $edge + $settle}]
-    set deck "* sram11t_unit write margin, $footers footers
+    set deck "* $cell write margin, $kind write
 .include $header
 .include probe.spice
 vvdd vdd 0 $vdd
-vrbl rbl 0 $vdd
-vrwl rwl 0 0
-"
+[line_sources [idle_levels $cell $kind] $vdd]"
+    set hold [state_levels $cell hold]
     foreach write {one zero} {
-        dict for {line level} [line_levels $write $footers] {
-            if {$level} {
-                append deck "v${line}_$write ${line}_$write 0 $vdd\n"
+        set nodes [dict create WL wl_$write]
+        dict for {port level} [line_levels $cell $write $kind] {
+            set line [string tolower $port]
+            set before [expr {[dict get $hold $port] * $vdd}]
+            set during [expr {$level * $vdd}]
+            if {$before == $during} {
+                append deck "v${line}_$write ${line}_$write 0 $during\n"
             } else {
-                append deck "v${line}_$write ${line}_$write 0 pwl(0 $vdd [seconds $column_switch] $vdd [seconds [expr {$column_switch + $edge}]] 0 [seconds $release] 0 [seconds [expr {$release + $edge}]] $vdd)\n"
+                append deck "v${line}_$write ${line}_$write 0 pwl(0 $before [seconds $column_switch] $before [seconds [expr {$column_switch + $edge}]] $during [seconds $release] $during [seconds [expr {$release + $edge}]] $before)\n"
             }
+            dict set nodes $port ${line}_$write
         }
         append deck "vwl_$write wl_$write 0 pulse(0 $vdd [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1)
-x_$write bl_$write nbl_$write rbl lw_$write rw_$write wl_$write rwl vdd 0 q_$write nq_$write q_$write nq_$write sram11t_probe
+x_$write [port_nodes $cell $nodes] q_$write nq_$write q_$write nq_$write [probe_name $cell]
 "
     }
     append deck ".ic v(q_one)=0 v(nq_one)=$vdd v(q_zero)=$vdd v(nq_zero)=0\n"
@@ -451,34 +463,35 @@ destroy all
 # noise copy sits in the same circuit.
 # Supplies of a write-mode deck at WL = VDD, and the column lines of each
 # write taken from the rails high and low.
-proc write_ports {write footers} {
-    set levels [line_levels $write $footers]
-    lassign [lmap line {bl nbl lw rw} {expr {[dict get $levels $line] ? "high" : "low"}}] bl nbl lw rw
-    return "$bl $nbl rbl $lw $rw wl rwl vdd 0"
+proc write_ports {cell write kind} {
+    set nodes {}
+    dict for {port level} [line_levels $cell $write $kind] {
+        dict set nodes $port [expr {$level ? "high" : "low"}]
+    }
+    return [port_nodes $cell $nodes]
 }
 
-proc write_mode_deck {title header vdd} {
-    return "* sram11t_unit write butterfly, $title
+proc write_mode_deck {cell title header vdd kind} {
+    return "* $cell write butterfly, $title
 .include $header
 .include probe.spice
 vvdd vdd 0 $vdd
 vwl wl 0 $vdd
-vrwl rwl 0 0
-vrbl rbl 0 $vdd
-vhigh high 0 $vdd
+[line_sources [idle_levels $cell $kind] $vdd]vhigh high 0 $vdd
 vlow low 0 0
 "
 }
 
-proc curves_deck {header vdd footers} {
-    set deck [write_mode_deck "curves, $footers footers" $header $vdd]
-    set one [write_ports one $footers]
-    set zero [write_ports zero $footers]
-    set prefix [file_prefix $footers]
-    append deck "x1 $one q1 force q1 force sram11t_probe
-x2 $one force nq2 force nq2 sram11t_probe
-x3 $zero q3 force q3 force sram11t_probe
-x4 $zero force nq4 force nq4 sram11t_probe
+proc curves_deck {cell header vdd kind} {
+    set deck [write_mode_deck $cell "curves, $kind write" $header $vdd $kind]
+    set one [write_ports $cell one $kind]
+    set zero [write_ports $cell zero $kind]
+    set prefix [file_prefix $cell $kind]
+    set probe [probe_name $cell]
+    append deck "x1 $one q1 force q1 force $probe
+x2 $one force nq2 force nq2 $probe
+x3 $zero q3 force q3 force $probe
+x4 $zero force nq4 force nq4 $probe
 vforce force 0 0
 .control
 set num_threads=1
@@ -497,10 +510,10 @@ wrdata ${prefix}right_zero.txt v(nq4)
 # jump of one copy re-solves the whole circuit and can throw a second copy
 # in the same deck into its other state. The sweep runs from top to bottom
 # in steps of step, from the nodes of nodeset, into the file named file.
-proc noise_sweep_deck {title header vdd write footers nodeset top bottom step file} {
-    set ports [write_ports $write $footers]
+proc noise_sweep_deck {cell title header vdd write kind nodeset top bottom step file} {
+    set ports [write_ports $cell $write $kind]
     set sign [expr {$write eq "one" ? 1 : -1}]
-    return "[write_mode_deck "$title of write $write, $footers footers" $header $vdd]x1 $ports q nq gq gnq sram11t_probe
+    return "[write_mode_deck $cell "$title of write $write, $kind write" $header $vdd $kind]x1 $ports q nq gq gnq [probe_name $cell]
 el gnq nq noise 0 $sign
 er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
@@ -508,7 +521,7 @@ vnoise noise 0 0
 .control
 set num_threads=1
 dc vnoise $top $bottom $step
-wrdata [file_prefix $footers]${file}_$write.txt v(q) v(nq)
+wrdata [file_prefix $cell $kind]${file}_$write.txt v(q) v(nq)
 .endc
 .end
 "
@@ -521,16 +534,16 @@ wrdata [file_prefix $footers]${file}_$write.txt v(q) v(nq)
 # kit's HSPICE-compatible mode many points of this sweep need gmin
 # stepping, so it runs in 10 mV steps and a second deck repeats the step
 # that brackets the change in 1 mV steps.
-proc noise_deck {header vdd write footers} {
+proc noise_deck {cell header vdd write kind} {
     set old [expr {$write eq "one" ? "v(q)=0 v(nq)=$vdd" : "v(q)=$vdd v(nq)=0"}]
-    return [noise_sweep_deck "noise search" $header $vdd $write $footers $old $vdd -$vdd -$::coarse_step noise]
+    return [noise_sweep_deck $cell "noise search" $header $vdd $write $kind $old $vdd -$vdd -$::coarse_step noise]
 }
 
 # The 1 mV sweep of one write's noise copy across the coarse step in which
 # its old state vanished, from the last coarse row on the followed state.
-proc fine_deck {header vdd write last bottom footers} {
+proc fine_deck {cell header vdd write last bottom kind} {
     lassign $last top q nq
-    return [noise_sweep_deck "fine noise search" $header $vdd $write $footers "v(q)=$q v(nq)=$nq" $top $bottom -0.001 fine]
+    return [noise_sweep_deck $cell "fine noise search" $header $vdd $write $kind "v(q)=$q v(nq)=$nq" $top $bottom -0.001 fine]
 }
 
 proc run_butterfly {write {prefix ""}} {
@@ -559,14 +572,14 @@ proc write_pulse {} {
     return $pulse
 }
 
-# Bisection of the WL level under one footer set. Prints its comment
-# lines and returns the worse lowest level and the slower delay.
-proc write_margin {header pulse vdd footers} {
+# Bisection of the WL level of one write set. Prints its comment lines and
+# returns the worse lowest level and the slower delay.
+proc write_margin {cell header pulse vdd kind} {
     global writes wl_cap resolution bisection_steps
-    set prefix [file_prefix $footers]
+    set prefix [file_prefix $cell $kind]
     set label [string map {_ " "} $prefix]
 
-    set circuit [transient_circuit $header $pulse $vdd $footers]
+    set circuit [transient_circuit $cell $header $pulse $vdd $kind]
     write_text ${prefix}write_margin.sp "[dict get $circuit text][bisection_control $pulse [dict get $circuit stop] $vdd]"
     set output [run_ngspice ${prefix}write_margin.sp]
     if {[catch {parse_trials $output} parsed]} {
@@ -613,17 +626,17 @@ proc write_margin {header pulse vdd footers} {
     return [dict create level [worse_level $levels] delay $slowest]
 }
 
-# Write-mode curves and noise search under one footer set. Returns the
+# Write-mode curves and noise search of one write set. Returns the
 # geometric and noise margins of both writes.
-proc write_butterfly {header vdd footers} {
+proc write_butterfly {cell header vdd kind} {
     global writes
-    set prefix [file_prefix $footers]
+    set prefix [file_prefix $cell $kind]
     set label [string map {_ " "} $prefix]
 
-    write_text ${prefix}write_curves.sp [curves_deck $header $vdd $footers]
+    write_text ${prefix}write_curves.sp [curves_deck $cell $header $vdd $kind]
     run_ngspice ${prefix}write_curves.sp
     foreach write $writes {
-        write_text ${prefix}noise_$write.sp [noise_deck $header $vdd $write $footers]
+        write_text ${prefix}noise_$write.sp [noise_deck $cell $header $vdd $write $kind]
         run_ngspice ${prefix}noise_$write.sp
     }
     set geometric [dict create]
@@ -645,7 +658,7 @@ proc write_butterfly {header vdd footers} {
             set coarse [dict get $restored noise]
             set last [dict get $restored last]
             set bottom [format %.3f [expr {[lindex $last 0] - 2 * $::coarse_step}]]
-            write_text ${prefix}fine_$write.sp [fine_deck $header $vdd $write $last $bottom $footers]
+            write_text ${prefix}fine_$write.sp [fine_deck $cell $header $vdd $write $last $bottom $kind]
             run_ngspice ${prefix}fine_$write.sp
             if {[catch {state_end [read_rows ${prefix}fine_$write.txt]} end]} {
                 fail "${label}fine noise search: $end"
@@ -670,35 +683,38 @@ proc write_butterfly {header vdd footers} {
     return [dict create geometric $geometric noise $noise]
 }
 
-# Without an argument the whole bench runs. With margin it stops after the
-# library write's bisection, for the sizing sweep.
 proc main {arguments} {
-    if {$arguments ni {{} margin}} {
-        fail "unknown argument '$arguments', expected none or margin"
+    lassign $arguments cell mode
+    if {[llength $arguments] < 1 || [llength $arguments] > 2 || $mode ni {"" margin}} {
+        fail "usage: write.tcl CELL \[margin\]"
     }
-    set context [prepare_bench]
+    if {[catch {write_sets $cell} kinds]} {
+        fail $kinds
+    }
+    set context [prepare_bench $cell]
     set pulse [write_pulse]
     set vdd [dict get $context vdd]
     set header [dict get $context header]
 
-    # LIBRARY WRITE
-    set library [write_margin $header $pulse $vdd library]
-    figure wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $library level])}]]
-    figure delay_ps [format %.1f [expr {1e12 * [dict get $library delay]}]]
-    if {$arguments eq "margin"} {
-        return
+    foreach kind $kinds {
+        set prefix [file_prefix $cell $kind]
+        set margin [write_margin $cell $header $pulse $vdd $kind]
+        figure ${prefix}wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $margin level])}]]
+        if {$prefix eq ""} {
+            figure delay_ps [format %.1f [expr {1e12 * [dict get $margin delay]}]]
+        }
+        if {$mode eq "margin"} {
+            return
+        }
+        set margins [write_butterfly $cell $header $vdd $kind]
+        if {![dict get [write_set $cell $kind] xcheck]} {
+            puts [join [library_butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd] \n]
+        } elseif {[catch {butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd $prefix} lines]} {
+            fail "[string map {_ " "} $prefix]$lines"
+        } else {
+            puts [join $lines \n]
+        }
     }
-    set margins [write_butterfly $header $vdd library]
-    puts [join [library_butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd] \n]
-
-    # UNCUT WRITE
-    set uncut [write_margin $header $pulse $vdd uncut]
-    figure uncut_wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $uncut level])}]]
-    set margins [write_butterfly $header $vdd uncut]
-    if {[catch {butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd uncut_} lines]} {
-        fail "uncut $lines"
-    }
-    puts [join $lines \n]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {

@@ -68,6 +68,66 @@ case rewire_wrong_cell {a netlist without the subckt is refused} -body {
     probe_netlist [read_text [file join $cases probe_unit.spice]] sram6t_unit sram11t_probe
 } -returnCodes error -match glob -result {*no subckt*}
 
+case rewire_6t {the 6T pull-up and pull-down gates move, the access gates stay on WL} -body {
+    set probe [probe_netlist [read_text [file join $cases probe_6t.spice]] sram6t_unit sram6t_probe]
+    list [device_gates [dict get $probe text]] [dict get $probe moved]
+} -result {{X0 gnq X1 gq X2 gnq X3 gq X4 WL X5 WL} {gq 2 gnq 2}}
+
+case rewire_port_order {a subckt whose ports differ in order from the cell table is refused} -body {
+    set text [string map {".subckt sram11t_unit BL NBL" ".subckt sram11t_unit NBL BL"} [read_text [file join $cases probe_unit.spice]]]
+    probe_netlist $text sram11t_unit sram11t_probe
+} -returnCodes error -match glob -result {*has the ports 'NBL BL RBL*}
+
+# CELL TABLE
+case states_complete {every state of both cells gives each signal port once, at 0 or 1} -body {
+    set checked {}
+    foreach cell {sram11t_unit sram6t_unit} {
+        foreach state [states $cell] {
+            state_levels $cell $state
+            lappend checked $cell:$state
+        }
+    }
+    set checked
+} -result {sram11t_unit:hold sram11t_unit:hold_published sram11t_unit:read sram11t_unit:halfselect sram6t_unit:hold sram6t_unit:read}
+
+proc with_cell {entry script} {
+    set saved $::cells
+    dict set ::cells test_unit $entry
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::cells $saved
+    }
+}
+
+case state_missing_port {a state that leaves out a signal port fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} states {hold {BL 1 WL 0}}} {state_levels test_unit hold}
+} -returnCodes error -match glob -result {*does not give each of BL NBL WL once*}
+
+case state_repeated_port {a state that gives a port twice fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} states {hold {BL 1 NBL 1 WL 0 BL 0}}} {state_levels test_unit hold}
+} -returnCodes error -match glob -result {*does not give each*}
+
+case state_bad_level {a level other than 0 or 1 fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} states {hold {BL 1 NBL 0.5 WL 0}}} {state_levels test_unit hold}
+} -returnCodes error -match glob -result {*sets NBL to '0.5'*}
+
+case state_unknown {a state that the cell does not have fails} -body {
+    state_levels sram6t_unit halfselect
+} -returnCodes error -match glob -result {*sram6t_unit has no state 'halfselect'*}
+
+case cell_unknown {a cell that the table does not hold fails} -body {
+    cell_entry sram99t_unit
+} -returnCodes error -match glob -result {*unknown cell 'sram99t_unit'*}
+
+case ports_in_order {instance nodes follow each cell's port order, with overrides} -body {
+    list [port_nodes sram11t_unit] [port_nodes sram11t_unit {BL high VDD vdd_q1}] [port_nodes sram6t_unit {NBL low}]
+} -result {{bl nbl rbl lw rw wl rwl vdd 0} {high nbl rbl lw rw wl rwl vdd_q1 0} {bl low wl vdd 0}}
+
+case sources_of_levels {one source a line at its level of VDD, skipped lines left out} -body {
+    line_sources [state_levels sram6t_unit read] 1.8 {NBL}
+} -result "vbl bl 0 1.8\nvwl wl 0 1.8\n"
+
 # CROSS-CHECK RATIO
 # The band of hold_xcheck in the locked limits, against margins that are a
 # factor of 2 or of root 2 off the flip voltage in either direction.
@@ -184,17 +244,26 @@ proc tt_header {path} {
         "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]\n
 }
 
+# A fresh extraction by signoff, once a test run for each cell
+set extractions {}
+proc extracted {cell} {
+    if {![dict exists $::extractions $cell]} {
+        if {[catch {exec signoff extract signoff/sram11t.toml $cell 2>@1} message]} {
+            error "signoff extract: $message"
+        }
+        dict set ::extractions $cell [file join $::repo build extracted $cell.spice]
+    }
+    return [dict get $::extractions $cell]
+}
+
 proc run_leak_bench {} {
     set dir [file join $::work leak]
     file mkdir $dir
-    if {[catch {exec signoff extract signoff/sram11t.toml sram11t_unit 2>@1} message]} {
-        error "signoff extract: $message"
-    }
     tt_header [file join $dir header.spice]
     set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
-        SIGNOFF_NETLIST=[file join $::repo build extracted sram11t_unit.spice] \
+        SIGNOFF_NETLIST=[extracted sram11t_unit] \
         SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27]
-    set output [exec env {*}$environment tclsh [file join $::repo benches leak.tcl]]
+    set output [exec env {*}$environment tclsh [file join $::repo benches leak.tcl] sram11t_unit]
     return [dict get [parse_values $output {cell_pa}] cell_pa]
 }
 
@@ -261,14 +330,15 @@ case leak_against_off_currents {the leak bench lies within 30 % of the off-curre
 # N-CURVE AGAINST THE BUTTERFLY
 # The N-curve's middle zero B is the cell's metastable point, which is also
 # the middle crossing of the read-mode transfer curves: Q = f(g(Q)).
-proc run_bench {name args} {
-    set dir [file join $::work $name]
+# The bench runs in build/test_benches/NAME_CELL on the cell's extraction.
+proc run_bench {name cell args} {
+    set dir [file join $::work ${name}_$cell]
     file mkdir $dir
     tt_header [file join $dir header.spice]
     set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
-        SIGNOFF_NETLIST=[file join $::repo build extracted sram11t_unit.spice] \
+        SIGNOFF_NETLIST=[extracted $cell] \
         SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt_27 SIGNOFF_WRITE_PULSE=1e-9]
-    return [exec env {*}$environment tclsh [file join $::repo benches $name.tcl] {*}$args]
+    return [exec env {*}$environment tclsh [file join $::repo benches $name.tcl] $cell {*}$args]
 }
 
 proc interpolate {points x} {
@@ -312,11 +382,11 @@ case metastable_point_edges {the crossing inside the supply is found, and curves
 } -result {0.900 1}
 
 case ncurve_against_butterfly {SVNM plus A matches the metastable point of the read butterfly within 2 %} -body {
-    run_bench dc_margin read
-    set dir [file join $::work dc_margin]
-    set figures [parse_values [run_bench ncurve] {svnm_mv wtv_mv sinm_ua wti_ua}]
+    run_bench dc_margin sram11t_unit read
+    set dir [file join $::work dc_margin_sram11t_unit]
+    set figures [parse_values [run_bench ncurve sram11t_unit] {svnm_mv wtv_mv sinm_ua wti_ua}]
     # A is the first rise of the current through zero, a few uV above 0 V
-    set points [read_points [file join $::work ncurve ncurve.txt]]
+    set points [read_points [file join $::work ncurve_sram11t_unit ncurve.txt]]
     set a [lindex $points 0 0]
     foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
         if {[lindex $left 1] <= 0 && [lindex $right 1] > 0} {
@@ -379,9 +449,9 @@ case hump_and_trough_order {the hump and the trough are found in either order of
 } -result {{1 3} {1 3}}
 
 case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the single-device currents at tt 27 C} -body {
-    set figures [parse_values [run_bench ncurve] {svnm_mv wtv_mv sinm_ua wti_ua}]
-    set points [read_points [file join $::work ncurve ncurve.txt]]
-    set inner [read_points [file join $::work ncurve ncurve_nq.txt]]
+    set figures [parse_values [run_bench ncurve sram11t_unit] {svnm_mv wtv_mv sinm_ua wti_ua}]
+    set points [read_points [file join $::work ncurve_sram11t_unit ncurve.txt]]
+    set inner [read_points [file join $::work ncurve_sram11t_unit ncurve_nq.txt]]
     lassign [hump_and_trough $points] peak trough
     set sinm [expr {1e6 * [device_currents [lindex $points $peak 0] [lindex $inner $peak 1]]}]
     set wti [expr {-1e6 * [device_currents [lindex $points $trough 0] [lindex $inner $trough 1]]}]
@@ -429,7 +499,7 @@ case sweep_against_extraction {hold and half-select lobes of the extraction with
     set sweep [sweep_figures {tt 27}]
     set result {}
     foreach mode {hold halfselect} {
-        set output [run_bench dc_margin $mode]
+        set output [run_bench dc_margin sram11t_unit $mode]
         lassign [bench_lobes $output] q1 q0
         set expected [dict get $sweep $mode]
         puts "$mode at tt 27 C: sweep $expected mV, extraction lobes $q1 and $q0 mV"
@@ -491,7 +561,7 @@ case rising_crossing_edges {a rising crossing is interpolated, and a falling-onl
 } -result {1.500 1}
 
 case write_delay_against_second_deck {the write bench's delay lies within 5 % of a second transient at tt 27 C} -body {
-    set figures [parse_values [run_bench write] {wm_mv delay_ps butterfly_mv xcheck_ratio}]
+    set figures [parse_values [run_bench write sram11t_unit] {wm_mv delay_ps butterfly_mv xcheck_ratio}]
     set second [second_write_delay]
     puts "write delay at tt 27 C: bench [dict get $figures delay_ps] ps, second deck [format %.1f $second] ps"
     within_percent [dict get $figures delay_ps] $second 5

@@ -142,19 +142,19 @@ case delay_twice {a delay printed twice fails} -body {
 
 # DECKS
 case ports_library {the library column map of both writes} -body {
-    list [write_ports one library] [write_ports zero library]
+    list [write_ports sram11t_unit one library] [write_ports sram11t_unit zero library]
 } -result {{high low rbl low high wl rwl vdd 0} {low high rbl high low wl rwl vdd 0}}
 
 case ports_uncut {the uncut column map holds both footers high} -body {
-    list [write_ports one uncut] [write_ports zero uncut]
+    list [write_ports sram11t_unit one uncut] [write_ports sram11t_unit zero uncut]
 } -result {{high low rbl high high wl rwl vdd 0} {low high rbl high high wl rwl vdd 0}}
 
 case footers_unknown {an unknown footer set fails} -body {
-    fails {line_levels one cut}
+    fails {line_levels sram11t_unit one cut}
 } -result error
 
 proc footer_sources {footers} {
-    set text [dict get [transient_circuit header.spice 1e-9 1.8 $footers] text]
+    set text [dict get [transient_circuit sram11t_unit header.spice 1e-9 1.8 $footers] text]
     lmap line [lsearch -all -inline -regexp [split $text \n] {^v(lw|rw)_}] {
         lrange $line 0 3
     }
@@ -169,14 +169,33 @@ case transient_library {the library transient takes LW low for write 1 and RW lo
 } -result {{vlw_one lw_one 0 pwl(0} {vrw_one rw_one 0 1.8} {vlw_zero lw_zero 0 1.8} {vrw_zero rw_zero 0 pwl(0}}
 
 case uncut_files {the uncut decks write their vectors under the uncut_ prefix} -body {
-    set text "[curves_deck header.spice 1.8 uncut][noise_deck header.spice 1.8 one uncut][noise_deck header.spice 1.8 zero uncut][fine_deck header.spice 1.8 one {0.7 0.75 0.2} 0.68 uncut]"
+    set text "[curves_deck sram11t_unit header.spice 1.8 uncut][noise_deck sram11t_unit header.spice 1.8 one uncut][noise_deck sram11t_unit header.spice 1.8 zero uncut][fine_deck sram11t_unit header.spice 1.8 one {0.7 0.75 0.2} 0.68 uncut]"
     lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
 } -result {uncut_left_one.txt uncut_right_one.txt uncut_left_zero.txt uncut_right_zero.txt uncut_noise_one.txt uncut_noise_zero.txt uncut_fine_one.txt}
 
 case library_files {the library decks keep their vector names} -body {
-    set text "[curves_deck header.spice 1.8 library][noise_deck header.spice 1.8 one library][noise_deck header.spice 1.8 zero library][fine_deck header.spice 1.8 zero {0.7 0.2 0.75} 0.68 library]"
+    set text "[curves_deck sram11t_unit header.spice 1.8 library][noise_deck sram11t_unit header.spice 1.8 one library][noise_deck sram11t_unit header.spice 1.8 zero library][fine_deck sram11t_unit header.spice 1.8 zero {0.7 0.2 0.75} 0.68 library]"
     lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
 } -result {left_one.txt right_one.txt left_zero.txt right_zero.txt noise_one.txt noise_zero.txt fine_zero.txt}
+
+case idle_lines {lines that a write leaves out keep their hold levels, and the 6T cell has none} -body {
+    list [idle_levels sram11t_unit library] [idle_levels sram11t_unit uncut] [idle_levels sram6t_unit library]
+} -result {{RBL 1 RWL 0} {RBL 1 RWL 0} {}}
+
+case ports_6t {the 6T column map of both writes} -body {
+    list [write_ports sram6t_unit one library] [write_ports sram6t_unit zero library]
+} -result {{high low wl vdd 0} {low high wl vdd 0}}
+
+case transient_6t {the 6T transient takes NBL low for write 1 and BL low for write 0, and drives no 11T line} -body {
+    set text [dict get [transient_circuit sram6t_unit header.spice 1e-9 1.8 library] text]
+    list [lmap line [lsearch -all -inline -regexp [split $text \n] {^v}] {lrange $line 0 3}] \
+        [lsearch -all -inline -regexp [split $text \n] {^x}]
+} -result {{{vvdd vdd 0 1.8} {vbl_one bl_one 0 1.8} {vnbl_one nbl_one 0 pwl(0} {vwl_one wl_one 0 pulse(0} {vbl_zero bl_zero 0 pwl(0} {vnbl_zero nbl_zero 0 1.8} {vwl_zero wl_zero 0 pulse(0}} {{x_one bl_one nbl_one wl_one vdd 0 q_one nq_one q_one nq_one sram6t_probe} {x_zero bl_zero nbl_zero wl_zero vdd 0 q_zero nq_zero q_zero nq_zero sram6t_probe}}}
+
+case curves_6t {the 6T write-mode deck has supplies, WL and the two rails only} -body {
+    set text [curves_deck sram6t_unit header.spice 1.8 library]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^v}] {lindex $line 0}
+} -result {vvdd vwl vhigh vlow vforce}
 
 # NOISE SEARCH
 case noise_capped {new data at the top of the window is capped there, whatever follows below} -body {
@@ -251,8 +270,8 @@ case noise_library_fold {the footer-cut write with new data at the top of the wi
 } -result {1 0}
 
 case noise_deck_one_copy {each noise deck holds one probe copy, of its own write} -body {
-    set one [noise_deck header.spice 1.8 one uncut]
-    set zero [noise_deck header.spice 1.8 zero library]
+    set one [noise_deck sram11t_unit header.spice 1.8 one uncut]
+    set zero [noise_deck sram11t_unit header.spice 1.8 zero library]
     list [regexp -all {sram11t_probe} $one] [regexp -all {sram11t_probe} $zero] \
         [regexp {nodeset v\(q\)=0 v\(nq\)=1.8} $one] [regexp {nodeset v\(q\)=1.8 v\(nq\)=0} $zero]
 } -result {1 1 1 1}
@@ -442,7 +461,7 @@ proc printed_names {output} {
 case bench_tt {the bench runs on the extraction and prints every figure} -body {
     set folder [tt_folder]
     set ::bench_folder $folder
-    set ::bench_run [run_bench $folder]
+    set ::bench_run [run_bench $folder sram11t_unit]
     set output [dict get $::bench_run output]
     puts $output
     foreach {footers label} {library {} uncut {uncut }} {
@@ -466,7 +485,7 @@ case margin_mode {the margin argument prints only wm_mv and delay_ps, as the who
     if {$::bench_run eq ""} {
         return "no bench run"
     }
-    set run [run_bench [tt_folder] margin]
+    set run [run_bench [tt_folder] sram11t_unit margin]
     if {[dict get $run code] != 0} {
         return "exit [dict get $run code]: [dict get $run output]"
     }
@@ -476,14 +495,24 @@ case margin_mode {the margin argument prints only wm_mv and delay_ps, as the who
 } -result {{wm_mv delay_ps} 1}
 
 case unknown_argument {an argument other than margin fails} -body {
-    set run [run_bench [new_folder] hold]
-    list [expr {[dict get $run code] != 0}] [string match "*unknown argument 'hold'*" [dict get $run output]]
+    set run [run_bench [new_folder] sram11t_unit hold]
+    list [expr {[dict get $run code] != 0}] [string match "*usage: write.tcl CELL*" [dict get $run output]]
 } -result {1 1}
 
 case extra_argument {margin with a second argument fails} -body {
-    set run [run_bench [new_folder] margin margin]
+    set run [run_bench [new_folder] sram11t_unit margin margin]
     expr {[dict get $run code] != 0}
 } -result 1
+
+case unknown_cell {a cell that the bench does not know fails} -body {
+    set run [run_bench [new_folder] sram99t_unit]
+    list [expr {[dict get $run code] != 0}] [string match "*unknown cell 'sram99t_unit'*" [dict get $run output]]
+} -result {1 1}
+
+case no_cell {a run without a cell fails} -body {
+    set run [run_bench [new_folder]]
+    list [expr {[dict get $run code] != 0}] [string match "*usage: write.tcl CELL*" [dict get $run output]]
+} -result {1 1}
 
 # Second method: WL stepped on a 5 mV grid about each bisected level, on
 # the unmodified extraction, a fresh transient at each level. The uncut
