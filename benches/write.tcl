@@ -230,12 +230,28 @@ proc capped_lines {label margins_by_method} {
     return $lines
 }
 
+# A geometric margin capped at the data edge, beside a noise search that
+# finds the old state, is taken at its value there: the eye narrows all the
+# way to the edge, and the old state appears at about that noise (within
+# 1.3 % and 3.9 % in the two cases of tests/test_write.tcl). Otherwise a
+# capped margin counts as the window.
+proc at_edge {geometric noise write} {
+    return [expr {[dict get $geometric $write capped] && ![dict get $noise $write capped]}]
+}
+
+proc geometric_value {geometric noise write vdd} {
+    if {[at_edge $geometric $noise $write]} {
+        return [dict get $geometric $write margin_mv]
+    }
+    return [margin_value [dict get $geometric $write] $vdd]
+}
+
 # The write of least geometric margin. On a tie the one of lower noise is
 # taken.
 proc worse_write {geometric noise vdd} {
     set worse {}
     foreach write {one zero} {
-        set key [list [margin_value [dict get $geometric $write] $vdd] [margin_value [dict get $noise $write] $vdd]]
+        set key [list [geometric_value $geometric $noise $write $vdd] [margin_value [dict get $noise $write] $vdd]]
         if {$worse eq "" || [lindex $key 0] < [lindex $worse 1 0] ||
             ([lindex $key 0] == [lindex $worse 1 0] && [lindex $key 1] < [lindex $worse 1 1])} {
             set worse [list $write $key]
@@ -245,37 +261,48 @@ proc worse_write {geometric noise vdd} {
 }
 
 # Geometric margin over noise of the one write. Two capped values give no
-# ratio, because each only says that the sweep window was reached. With one
-# capped the window stands in for it.
+# ratio, because each only says that the sweep window was reached. A capped
+# noise search counts as the window.
 proc write_xcheck {geometric noise write vdd} {
-    set geometric_margin [dict get $geometric $write]
     set noise_margin [dict get $noise $write]
-    if {[dict get $geometric_margin capped] && [dict get $noise_margin capped]} {
+    if {[dict get $geometric $write capped] && [dict get $noise_margin capped]} {
         error "write $write: the geometric margin and the noise search both stop at the sweep window, so there is no xcheck_ratio"
     }
     set noise_mv [margin_value $noise_margin $vdd]
     if {abs($noise_mv) < 1e-9} {
         error "write $write: the noise search restored the old state at zero noise"
     }
-    return [format %.4f [expr {double([margin_value $geometric_margin $vdd]) / $noise_mv}]]
+    return [format %.4f [expr {double([geometric_value $geometric $noise $write $vdd]) / $noise_mv}]]
 }
 
 # Lines of the cross-checked write butterfly, printed with the prefix
 proc butterfly_lines {geometric noise vdd {prefix ""}} {
     set label [string map {_ " "} $prefix]
-    set lines [capped_lines $label [list geometric $geometric noise $noise]]
+    set windowed $geometric
+    set edges {}
+    foreach write {one zero} {
+        if {[at_edge $geometric $noise $write]} {
+            dict set windowed $write capped 0
+            lappend edges $write
+        }
+    }
+    set lines [capped_lines $label [list geometric $windowed noise $noise]]
+    if {[llength $edges]} {
+        lappend lines "# ${label}geometric write butterfly of write [join $edges { and }]:"
+        lappend lines "# no neck inside the data, taken at the data edge"
+    }
     set write [worse_write $geometric $noise $vdd]
     set ratio [write_xcheck $geometric $noise $write $vdd]
     foreach write_name {one zero} {
         lappend lines [format "# %swrite %s: geometric %.1f mV, noise %.1f mV" $label $write_name \
-            [margin_value [dict get $geometric $write_name] $vdd] [margin_value [dict get $noise $write_name] $vdd]]
+            [geometric_value $geometric $noise $write_name $vdd] [margin_value [dict get $noise $write_name] $vdd]]
     }
-    foreach {method margins} [list geometric $geometric noise $noise] {
+    foreach {method margins} [list geometric $windowed noise $noise] {
         if {[dict get $margins $write capped]} {
             lappend lines "# xcheck_ratio takes the window for the $method margin of write $write"
         }
     }
-    lappend lines "${prefix}butterfly_mv = [format %.1f [margin_value [dict get $geometric $write] $vdd]]"
+    lappend lines "${prefix}butterfly_mv = [format %.1f [geometric_value $geometric $noise $write $vdd]]"
     lappend lines "xcheck_ratio = $ratio"
     return $lines
 }

@@ -291,7 +291,11 @@ cell and its benches.
        stretch rows uncut_write_margin and uncut_write_butterfly print the
        first two at every corner. tests/test_write.tcl holds a capped pair
        that must fail. On the weak_write fault's copy at ff -40 C the uncut
-       eye narrows to the data edge, the geometric margin is reported capped
-       and the window stands in for it, so the ratio there was 3.93 against
-       a noise search within 1.3 % of the edge value; tests/test_write.tcl
-       holds that pair as the listed miss uncut_edge_neck.
+       eye narrows to the data edge, and the geometric margin is reported
+       capped. With the window standing in for it the ratio was 3.93,
+       against a noise search within 1.3 % of the edge value. The 6T peer
+       with a 2.00 um pull-down showed the same at fs 125 C (3.60, edge
+       within 3.9 %). Since the 6T peer's sizing, a capped geometric margin
+       beside a noise search that finds the old state is taken at the data
+       edge; tests/test_write.tcl holds both pairs (uncut_edge_neck and
+       peer_edge_neck).

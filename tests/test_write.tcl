@@ -6,8 +6,7 @@ cd $repo
 source $bench
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
-# uncut_edge_neck: see the case.
-set known_misses {uncut_edge_neck}
+set known_misses {}
 
 # HELPERS
 proc fails {script} {
@@ -303,9 +302,16 @@ case both_capped {both methods at the window give no ratio and fail} -body {
     fails {butterfly_lines [margins 1596 1 1598 1] [margins 1800 1 1800 1] 1.8 uncut_}
 } -result error
 
-case one_capped {one method at the window gives the ratio that follows} -body {
-    lrange [butterfly_lines [margins 1596 1 1598 1] [margins 900 0 1800 1] 1.8] end-1 end
-} -result {{butterfly_mv = 1800.0} {xcheck_ratio = 2.0000}}
+case geometric_at_edge {a capped geometric margin beside a found noise is taken at the data edge, for either write} -body {
+    list [lrange [butterfly_lines [margins 1596 1 1598 1] [margins 900 0 1800 1] 1.8] end-1 end] \
+        [lrange [butterfly_lines [margins 1598 1 1596 1] [margins 1800 1 900 0] 1.8] end-1 end]
+} -result {{{butterfly_mv = 1596.0} {xcheck_ratio = 1.7733}} {{butterfly_mv = 1596.0} {xcheck_ratio = 1.7733}}}
+
+case geometric_at_edge_named {the edge margin is named in the comments, not as capped} -body {
+    set lines [butterfly_lines [margins 520 1 700 0] [margins 500 0 690 0] 1.8]
+    list [expr {"# no neck inside the data, taken at the data edge" in $lines}] \
+        [expr {"# capped at the sweep window" in $lines}] [lindex $lines end]
+} -result {1 0 {xcheck_ratio = 1.0400}}
 
 case integer_margins {whole-number margins still divide as reals} -body {
     lrange [butterfly_lines [margins 1596 0 1598 0] [margins 900 0 1800 1] 1.8] end end
@@ -351,9 +357,9 @@ case ratio_opposite_signs {methods of opposite sign give a negative ratio} -body
     ratio [margins -300 0 500 0] [margins 300 0 520 0]
 } -result {xcheck_ratio = -1.0000}
 
-case geometric_capped {a capped geometric margin takes the window against a finite noise} -body {
+case geometric_capped {a capped geometric margin against a finite noise is taken at the data edge} -body {
     lrange [butterfly_lines [margins 875 1 876 1] [margins 819 0 821 0] 1.8 uncut_] end-2 end
-} -result {{# xcheck_ratio takes the window for the geometric margin of write one} {uncut_butterfly_mv = 1800.0} {xcheck_ratio = 2.1978}}
+} -result {{# uncut write zero: geometric 876.0 mV, noise 821.0 mV} {uncut_butterfly_mv = 875.0} {xcheck_ratio = 1.0684}}
 
 case noise_capped_finite_geometric {a capped noise takes the window against a finite geometric margin} -body {
     ratio [margins 900 0 1000 0] [margins 1800 1 1800 1]
@@ -424,11 +430,10 @@ case uncut_neck_inside {butterfly.py finds the neck of the uncut tt write 1 insi
 # signoff run of make test on 2026-12-25, copied unchanged. For write 1 the
 # eye narrows steadily from its 769 mV belly to 464.6 mV at the data edge
 # on the old state's side, so butterfly.py finds no neck inside the data
-# and reports both writes capped at the edge; the bench then takes the
-# window for them, and the ratio with that run's noise searches (458.5 and
-# 465.5 mV) was 3.93. The edge value lies within 1.3 % of the noise search.
-# Listed as a known miss: the stand-in for a capped geometric margin is not
-# settled (the design's own uncut writes all have a neck inside the data).
+# and reports both writes capped at the edge. That run's noise searches
+# found the old state at 458.5 and 465.5 mV. With the window standing in
+# for the capped margins the ratio was 3.93; the edge value lies within
+# 1.3 % of the noise search.
 case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a ratio inside the band} -body {
     set folder [new_folder]
     foreach write {one zero} {
@@ -443,6 +448,28 @@ case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a rati
     set value [lindex [split [ratio $geometric [margins 458.5 0 465.5 0]] " "] end]
     expr {$value >= 0.9 && $value <= 1.11}
 } -result 1
+
+# Write curves of the 6T peer at WL = VDD from the write bench at fs 125 C
+# on the extraction of a sweep candidate with PD1 and PD2 at 2.00/0.15 um
+# (PG and PU 0.42/0.15 um), 2026-12-25, copied unchanged. Both eyes narrow
+# to the data edge (518.8 and 525.2 mV there), and the noise searches of
+# that run found the old state at 499.5 and 506.5 mV. With the window
+# standing in for the capped margins the ratio was 3.60.
+case peer_edge_neck {the 6T writes of a wide pull-down at fs 125 C give a ratio inside the band} -body {
+    set folder [new_folder]
+    foreach write {one zero} {
+        foreach half {left right} {
+            file copy [file join $cases peer_pd200_fs_125_${half}_$write.txt] [file join $folder ${half}_$write.txt]
+        }
+    }
+    set here [pwd]
+    cd $folder
+    set geometric [dict create one [run_butterfly one] zero [run_butterfly zero]]
+    cd $here
+    set lines [butterfly_lines $geometric [margins 499.5 0 506.5 0] 1.8]
+    set value [lindex [split [lindex $lines end] " "] end]
+    list [dict get $geometric one capped] [lindex $lines end-1] [expr {$value >= 0.9 && $value <= 1.11}]
+} -result {1 {butterfly_mv = 518.8} 1}
 
 case butterfly_garbled {a butterfly output with capped not 0 or 1 fails} -body {
     fails {parse_butterfly "margin_mv = 12\ncapped = yes\ncrossings = 1"}
