@@ -18,6 +18,8 @@ set wl_start 300e-12
 set settle 4e-9
 set coarse_step 0.01               ;# V, noise sweep before the 1 mV one
 set jump 0.15                      ;# V, node move in one noise step that ends a state
+set fine_steps 4                   ;# coarse steps under the last coarse row, fine sweep
+set same_state 0.01                ;# V, fine sweep's first row against the coarse row
 
 # DECISION
 # A write is decided from Q at the end of the settling time, strictly past
@@ -177,8 +179,26 @@ proc state_end {rows} {
     return ""
 }
 
-proc fine_within {fine coarse} {
-    return [expr {abs($fine - $coarse) <= $::coarse_step + 1e-9}]
+# The fine search runs from the last coarse row on the old state down to
+# fine_steps coarse steps below it, from that row's nodes, and decides where
+# the old state ends. Near its end the old state can move by more than a
+# jump in one coarse step, so the coarse sweep can take a steep stretch for
+# the jump: the 6T peer's write 0 at ss 125 C moved 0.15 and 0.17 V in the
+# two coarse steps above its end. The fine sweep must start on the coarse
+# row's state and end inside its own window.
+proc fine_window {last} {
+    return [format %.3f [expr {[lindex $last 0] - $::fine_steps * $::coarse_step}]]
+}
+
+proc fine_start_matches {rows last} {
+    set first [lindex $rows 0]
+    return [expr {abs([lindex $first 0] - [lindex $last 0]) < 1e-9
+                  && abs([lindex $first 1] - [lindex $last 1]) <= $::same_state
+                  && abs([lindex $first 2] - [lindex $last 2]) <= $::same_state}]
+}
+
+proc fine_within {fine last} {
+    return [expr {$fine < [lindex $last 0] && $fine >= [fine_window $last] - 1e-9}]
 }
 
 # wrdata of two vectors writes "sweep q sweep nq" on each line
@@ -482,12 +502,12 @@ destroy all
     return $text
 }
 
-# Write-mode curves of the intact cell at WL = VDD (copies 1 to 4, each
-# with one storage node on the same forcing source, so that one sweep gives
-# all four curves) and the noise copy of each write, whose series sources
-# favour the old state. The curves and each noise search run as decks of
-# their own, because every point of a curve sweep is slow to solve while a
-# noise copy sits in the same circuit.
+# Write-mode curves at WL = VDD (copies 1 to 4, each with the gates of one
+# inverter on the same forcing source and both storage nodes free, so that
+# one sweep gives all four curves) and the noise copy of each write, whose
+# series sources favour the old state. The curves and each noise search run
+# as decks of their own, because every point of a curve sweep is slow to
+# solve while a noise copy sits in the same circuit.
 # Supplies of a write-mode deck at WL = VDD, and the column lines of each
 # write taken from the rails high and low.
 proc write_ports {cell write kind} {
@@ -515,10 +535,14 @@ proc curves_deck {cell header vdd kind} {
     set zero [write_ports $cell zero $kind]
     set prefix [file_prefix $cell $kind]
     set probe [probe_name $cell]
-    append deck "x1 $one q1 force q1 force $probe
-x2 $one force nq2 force nq2 $probe
-x3 $zero q3 force q3 force $probe
-x4 $zero force nq4 force nq4 $probe
+    # A forced storage node would draw the opposite inverter's current
+    # through the supply resistance that both inverters share, and with the
+    # 6T peer's 1.80 um pull-downs at ff -40 C that coupling folded the
+    # curve of copy 1 back on itself.
+    append deck "x1 $one q1 nq1 q1 force $probe
+x2 $one q2 nq2 force nq2 $probe
+x3 $zero q3 nq3 q3 force $probe
+x4 $zero q4 nq4 force nq4 $probe
 vforce force 0 0
 .control
 set num_threads=1
@@ -680,22 +704,28 @@ proc write_butterfly {cell header vdd kind} {
         # The fine sweep starts from the last coarse point on the followed
         # state, with that point's nodes as the starting guess, because the
         # old data alone can lead ngspice to another state where the cell is
-        # bistable. A result outside the coarse step is refused.
+        # bistable.
         if {![dict get $restored capped] && ![dict get $restored floor]} {
             set coarse [dict get $restored noise]
             set last [dict get $restored last]
-            set bottom [format %.3f [expr {[lindex $last 0] - 2 * $::coarse_step}]]
-            write_text ${prefix}fine_$write.sp [fine_deck $cell $header $vdd $write $last $bottom $kind]
+            write_text ${prefix}fine_$write.sp [fine_deck $cell $header $vdd $write $last [fine_window $last] $kind]
             run_ngspice ${prefix}fine_$write.sp
-            if {[catch {state_end [read_rows ${prefix}fine_$write.txt]} end]} {
-                fail "${label}fine noise search: $end"
+            if {[catch {read_rows ${prefix}fine_$write.txt} rows]} {
+                fail "${label}fine noise search: $rows"
             }
+            if {![fine_start_matches $rows $last]} {
+                fail "the fine noise search of ${label}write $write starts at [lrange [lindex $rows 0] 1 2] V, off the coarse state [lrange $last 1 2] V"
+            }
+            set end [state_end $rows]
             if {$end eq ""} {
-                fail "the fine noise search of ${label}write $write did not bracket the coarse one"
+                fail "the fine noise search of ${label}write $write finds no end of the old state within [expr {$::fine_steps}] coarse steps under [lindex $last 0] V"
             }
             set restored [dict merge $end {capped 0 floor 0}]
-            if {![fine_within [dict get $restored noise] $coarse]} {
-                fail "the fine noise search of ${label}write $write ends at [format %.4f [dict get $restored noise]] V, the coarse one at [format %.4f $coarse] V"
+            if {![fine_within [dict get $restored noise] $last]} {
+                fail "the fine noise search of ${label}write $write ends at [format %.4f [dict get $restored noise]] V, outside its window under [lindex $last 0] V"
+            }
+            if {abs([dict get $restored noise] - $coarse) > $::coarse_step + 1e-9} {
+                puts "# ${label}write $write: the fine noise search ends at [format %.4f [dict get $restored noise]] V, the coarse one at [format %.4f $coarse] V"
             }
         }
 

@@ -275,9 +275,43 @@ case noise_deck_one_copy {each noise deck holds one probe copy, of its own write
         [regexp {nodeset v\(q\)=0 v\(nq\)=1.8} $one] [regexp {nodeset v\(q\)=1.8 v\(nq\)=0} $zero]
 } -result {1 1 1 1}
 
-case fine_within_step {a fine result one coarse step from the coarse one is kept, a little more is refused} -body {
-    list [fine_within 0.6985 0.6885] [fine_within 0.6785 0.6885] [fine_within 0.6986 0.6885] [fine_within 0.6784 0.6885]
+case fine_within_window {a fine end under the last coarse row and down to four coarse steps below it is kept, a little outside is refused} -body {
+    set last {0.69 0.4 1.5}
+    list [fine_within 0.6895 $last] [fine_within 0.65 $last] [fine_within 0.69 $last] [fine_within 0.6499 $last]
 } -result {1 1 0 0}
+
+case fine_start_state {the fine sweep must start on the last coarse row's state, within 10 mV on each node, at its noise} -body {
+    set last {0.69 0.4 1.5}
+    list [fine_start_matches {{0.69 0.409 1.491} {0.689 0.41 1.49}} $last] \
+        [fine_start_matches {{0.69 0.4 1.511} {0.689 0.41 1.49}} $last] \
+        [fine_start_matches {{0.69 0.389 1.5} {0.689 0.41 1.49}} $last] \
+        [fine_start_matches {{0.689 0.4 1.5} {0.688 0.41 1.49}} $last]
+} -result {1 0 0 0}
+
+# Noise sweeps of the 6T peer's writes at ss 125 C on the extraction at
+# PD1 and PD2 1.80/0.15 um, from the write bench on 2026-12-25, copied
+# unchanged (write 1 from the signoff run of make test, write 0 from a run
+# with the four-step fine window). The old state of write 1 moves 0.19 V
+# between 0.58 and 0.57 V of noise, that of write 0 0.15 V between 0.59 and
+# 0.58 V, which the coarse sweep reads as the jump; the fine sweep follows
+# each state down to its real jump, where the write butterfly's geometry
+# puts it too (564.8 and 567.5 mV).
+case peer_steep_end {a fine end up to two coarse steps under a coarse jump that was a steep stretch is kept, for either write} -body {
+    set result {}
+    foreach write {one zero} {
+        set coarse [noise_restore [read_rows [file join $cases peer_ss_125_noise_$write.txt]] $write 1.8]
+        set rows [read_rows [file join $cases peer_ss_125_fine_$write.txt]]
+        set fine [state_end $rows]
+        lappend result [format %.4f [dict get $coarse noise]] [format %.4f [dict get $fine noise]] \
+            [fine_start_matches $rows [dict get $coarse last]] [fine_within [dict get $fine noise] [dict get $coarse last]]
+    }
+    return $result
+} -result {0.5750 0.5635 1 1 0.5850 0.5655 1 1}
+
+case curves_loop_broken {each curve copy drives one inverter's gates from force and leaves both storage nodes free} -body {
+    set text [curves_deck sram6t_unit header.spice 1.8 library]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^x}] {lrange $line 6 9}
+} -result {{q1 nq1 q1 force} {q2 nq2 force nq2} {q3 nq3 q3 force} {q4 nq4 force nq4}}
 
 case noise_rows_columns {a noise file of two columns or of unequal sweep columns fails} -body {
     set path [file join [new_folder] noise_rows]
