@@ -17,9 +17,11 @@ define magic_cell
 endef
 
 SIZES = sizing/sram11t.sizes
-NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice
+NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice cells/sram6t_cell.spice cells/sram6t_unit.spice
 LAYOUT_LIB = cells/layout.tcl $(SIZES)
-GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds
+LAYOUT_LIB_6T = cells/layout.tcl sizing/sram6t.sizes
+GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds \
+	build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds build/gds/sram6t_unit.gds
 
 .PHONY: all netlists layouts sizing test clean
 
@@ -27,7 +29,7 @@ all: netlists layouts
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(SIZES) sizing/size_cell.tcl
+$(NETLISTS) &: $(SIZES) sizing/sram6t.sizes sizing/size_cell.tcl
 	tclsh sizing/size_cell.tcl -netlist
 
 layouts: $(GDS)
@@ -41,14 +43,24 @@ build/gds/sram_tap.gds: cells/sram_tap.tcl $(LAYOUT_LIB)
 build/gds/sram11t_unit.gds: cells/sram11t_unit.tcl build/gds/sram11t_cell.gds build/gds/sram_tap.gds $(LAYOUT_LIB)
 	$(call magic_cell,sram11t_unit)
 
+build/gds/sram6t_cell.gds: cells/sram6t_cell.tcl $(LAYOUT_LIB_6T)
+	$(call magic_cell,sram6t_cell)
+
+build/gds/sram6t_tap.gds: cells/sram6t_tap.tcl $(LAYOUT_LIB_6T)
+	$(call magic_cell,sram6t_tap)
+
+build/gds/sram6t_unit.gds: cells/sram6t_unit.tcl build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds $(LAYOUT_LIB_6T)
+	$(call magic_cell,sram6t_unit)
+
 $(GDS): | build
 
 build:
 	mkdir -p build
 
-# full derivation from the model card; rewrites the sizes file and netlists
+# full derivation from the model card; rewrites the sizes files, sweep tables and netlists of both cells
 sizing:
 	tclsh sizing/size_cell.tcl -jobs $(shell nproc)
+	tclsh sizing/size_cell.tcl -cell sram6t -jobs $(shell nproc)
 
 test: all
 	tclsh tests/test_sizing.tcl

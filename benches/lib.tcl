@@ -59,11 +59,16 @@ set cells {
     }
 }
 
-proc cell_entry {cell} {
-    if {![dict exists $::cells $cell]} {
-        error "unknown cell '$cell' (known: [join [dict keys $::cells] {, }])"
+# An entry of a table, or an error that names the entries it holds
+proc entry {table key what} {
+    if {![dict exists $table $key]} {
+        error "$what '$key' (known: [join [dict keys $table] {, }])"
     }
-    return [dict get $::cells $cell]
+    return [dict get $table $key]
+}
+
+proc cell_entry {cell} {
+    return [entry $::cells $cell "unknown cell"]
 }
 
 # every port but the supplies
@@ -84,11 +89,7 @@ proc states {cell} {
 
 # Levels of one state, which must give every signal port once
 proc state_levels {cell state} {
-    set states [dict get [cell_entry $cell] states]
-    if {![dict exists $states $state]} {
-        error "$cell has no state '$state' (known: [join [dict keys $states] {, }])"
-    }
-    set levels [dict get $states $state]
+    set levels [entry [dict get [cell_entry $cell] states] $state "$cell has no state"]
     if {[lsort [dict keys $levels]] ne [lsort [signal_ports $cell]] || [llength $levels] != 2 * [llength [signal_ports $cell]]} {
         error "state $state of $cell does not give each of [signal_ports $cell] once"
     }
@@ -104,12 +105,25 @@ proc write_sets {cell} {
     return [dict keys [dict get [cell_entry $cell] writes]]
 }
 
+# A write set drives the same column lines in both writes, never WL, which
+# the bench pulses, and never a supply.
 proc write_set {cell kind} {
-    set writes [dict get [cell_entry $cell] writes]
-    if {![dict exists $writes $kind]} {
-        error "$cell has no write set '$kind' (known: [join [dict keys $writes] {, }])"
+    set entry [entry [dict get [cell_entry $cell] writes] $kind "$cell has no write set"]
+    set lines [lsort [dict keys [dict get $entry one]]]
+    if {$lines ne [lsort [dict keys [dict get $entry zero]]]} {
+        error "write set $kind of $cell drives other lines in write one and write zero"
     }
-    return [dict get $writes $kind]
+    foreach write {one zero} {
+        dict for {port level} [dict get $entry $write] {
+            if {$port ni [signal_ports $cell] || $port eq "WL"} {
+                error "write set $kind of $cell drives $port, which is no column line"
+            }
+            if {$level ni {0 1}} {
+                error "write set $kind of $cell sets $port to '$level' in write $write, not 0 or 1"
+            }
+        }
+    }
+    return $entry
 }
 
 # Nodes of an instance in the cell's port order: VDD on vdd, VSS on ground,

@@ -1,5 +1,5 @@
-# Drawing helpers and the shared floorplan of sram11t_cell and sram_tap.
-# Coordinates are in um; Magic's internal grid is 5 nm.
+# Drawing helpers, the floorplans of the bitcells and the tap strap drawn
+# beside them. Coordinates are in um; Magic's internal grid is 5 nm.
 
 set cells_dir [file dirname [file normalize [info script]]]
 set repo_dir [file dirname $cells_dir]
@@ -48,8 +48,10 @@ proc fmt {value} {
 }
 
 # SIZES FILE
-proc read_sizes {path} {
-    set devices {PM1 PM2 NM1 NM2 NM3 NM4 NM5 NM6 NM7 NA1 NA2}
+set sram11t_devices {PM1 PM2 NM1 NM2 NM3 NM4 NM5 NM6 NM7 NA1 NA2}
+set sram6t_devices {PU1 PU2 PD1 PD2 PG1 PG2}
+
+proc read_sizes {path devices} {
     set fh [open $path r]
     set text [read $fh]
     close $fh
@@ -105,10 +107,89 @@ array set rule {
     m1_space 0.14
     nwell_pdiff 0.18
     nwell_ndiff 0.34
+    nwell_ntap 0.18
     edge_diff 0.135
     rail 0.30
     rail_mcon 0.10
     line 0.26
+}
+
+# SHAPES
+# diffusion contact with its li1 pad, centred in y on a strip of height w
+proc diff_contact {type x y0 w} {
+    global rule
+    set y [floor5 [expr {$y0 + ($w - $rule(licon)) / 2.0}]]
+    rect $type $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
+    rect locali $x [expr {$y - $rule(li_ext)}] [expr {$x + $rule(licon)}] [expr {$y + $rule(licon) + $rule(li_ext)}]
+    return $y
+}
+
+# poly contact with li1 over it; the poly pad reaches from px1 to px2.
+# A contact whose li1 leaves sideways gets no vertical li1 extension.
+proc poly_contact {x y px1 px2 {li vertical}} {
+    global rule
+    rect polysilicon $px1 [expr {$y - $rule(pad_v)}] $px2 [expr {$y + $rule(licon) + $rule(pad_v)}]
+    rect pcontact $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
+    if {$li eq "vertical"} {
+        rect locali $x [expr {$y - $rule(li_ext)}] [expr {$x + $rule(licon)}] [expr {$y + $rule(licon) + $rule(li_ext)}]
+    }
+}
+
+# mcon at (x, y) with a met1 pad, and a via1 beside it at (vx, vy)
+proc via_stack {x y vx vy} {
+    global rule
+    rect viali $x $y [expr {$x + $rule(mcon)}] [expr {$y + $rule(mcon)}]
+    rect m2contact $vx $vy [expr {$vx + $rule(via)}] [expr {$vy + $rule(via)}]
+    set x1 [expr {min($x - $rule(m1_mcon_h), $vx - $rule(m1_via_h))}]
+    set x2 [expr {max($x + $rule(mcon) + $rule(m1_mcon_h), $vx + $rule(via) + $rule(m1_via_h))}]
+    set y1 [expr {min($y - $rule(m1_mcon_v), $vy - $rule(m1_via_v))}]
+    set y2 [expr {max($y + $rule(mcon) + $rule(m1_mcon_v), $vy + $rule(via) + $rule(m1_via_v))}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# one strip of series devices: {device left_extension right_extension} ...
+proc strip {type sizes g y0 devices} {
+    foreach item $devices {
+        lassign $item device left right
+        lassign [dict get $sizes $device] w l
+        set x [dict get $g $device x]
+        rect $type [expr {$x - $left}] $y0 [expr {$x + $l + $right}] [expr {$y0 + $w}]
+    }
+}
+
+# extension of a device's diffusion into the region towards a neighbour
+proc reach {sizes device neighbour region} {
+    global rule
+    set own [lindex [dict get $sizes $device] 0]
+    set other [lindex [dict get $sizes $neighbour] 0]
+    if {$other >= $own} {
+        return $region
+    }
+    return $rule(sd_overhang)
+}
+
+# Reach of a pull-down's diffusion towards its access device. A pull-down
+# wider than its access device keeps its full width up to the poly spacing
+# from the access gate, so that more contacts to the storage node fit beside
+# its own gate; one contact at the narrow step left about 0.6 kOhm of
+# contact and diffusion in series with the 11T stack.
+proc pulldown_reach {sizes pulldown access region} {
+    global rule
+    if {[lindex [dict get $sizes $pulldown] 0] > [lindex [dict get $sizes $access] 0]} {
+        return [expr {$region - $rule(poly_diff)}]
+    }
+    return [reach $sizes $pulldown $access $region]
+}
+
+# metal2 column line over the full height, centred on x; returns the x of
+# a via1 centred on it
+proc column_line {name x} {
+    global rule height column
+    set half [expr {$rule(m2_width) / 2.0}]
+    set x1 [floor5 [expr {$x - $half}]]
+    rect metal2 $x1 0 [expr {$x1 + $rule(m2_width)}] $height
+    dict set column $name [list $x1 [expr {$x1 + $rule(m2_width)}]]
+    return [expr {$x1 + ($rule(m2_width) - $rule(via)) / 2.0}]
 }
 
 # FLOORPLAN
@@ -218,6 +299,216 @@ proc floorplan {sizes} {
     return $g
 }
 
+# FLOORPLAN OF THE 6T CELL
+# Bands, bottom to top: VSS rail, WL line, the n-strip (PG1 PD1 PD2 PG2),
+# two cross-coupling rows (Q, then NQ), the p-strip (PU1 PU2) in the n-well
+# and the VDD rail on the top edge. The gates of PD1 and PU1 share one
+# vertical poly line, as do PD2 and PU2.
+proc floorplan_6t {sizes} {
+    global rule
+    foreach device {PU1 PU2 PD1 PD2 PG1 PG2} {
+        lassign [dict get $sizes $device] W($device) L($device)
+    }
+    set g [dict create]
+
+    # n-strip, x positions of gates from the left; a storage node's contacts
+    # sit 0.115 um from its gate line
+    set clear 0.115
+    set end [expr {$rule(licon_diff_end) + $rule(licon) + $rule(licon_gate)}]
+    set contact_region [expr {$rule(licon_gate) + $rule(licon) + $clear}]
+    set step_region [expr {$rule(sd_overhang) + $rule(poly_diff)}]
+    set x1 [expr {$rule(edge_diff) + $end + $L(PG1) + $contact_region}]
+    set long1 [expr {max($L(PD1), $L(PU1))}]
+    set short1 [expr {min($L(PD1), $L(PU1))}]
+    set long2 [expr {max($L(PD2), $L(PU2))}]
+    set short2 [expr {min($L(PD2), $L(PU2))}]
+
+    # The storage node columns leave no room beside the gate lines, so the
+    # NQ gate contact goes right of the first line and the Q gate contact
+    # left of the second, both over the supply region between the lines.
+    # Their poly pads must clear each other and the opposite line, and their
+    # li1 the VSS column beside the first line and the VDD column beside the
+    # second.
+    set nq_contact [expr {$rule(li_space) - $clear}]
+    set q_contact [expr {$clear - $rule(li_space) - $rule(licon)}]
+    set nq_pad [expr {max($nq_contact + $rule(licon) + $rule(pad_h), $short1)}]
+    set q_pad [expr {min($long2 + $q_contact - $rule(pad_h), 0.0)}]
+    set supply_contact [expr {$rule(licon_gate) + $rule(licon)}]
+    set n_supply [expr {$rule(licon) + 2 * $rule(licon_gate)}]
+    if {$W(PD1) != $W(PD2)} {set n_supply [expr {max($n_supply, $step_region)}]}
+    set p_supply [expr {$rule(licon) + 2 * $rule(licon_gate)}]
+    if {$W(PU1) != $W(PU2)} {set p_supply [expr {max($p_supply, $step_region)}]}
+    set pitch [expr {max($L(PD1) + $n_supply, $L(PU1) + $p_supply, \
+        $nq_pad + $rule(poly_space), \
+        max($long1, $nq_pad) + $rule(poly_space) - $q_pad, \
+        $L(PD1) + $supply_contact + $rule(li_space) - $long2 - $q_contact, \
+        $nq_contact + $rule(licon) + $rule(li_space) + $supply_contact)}]
+    set x2 [expr {$x1 + $pitch}]
+    foreach device {PD1 PU1} {dict set g $device x $x1}
+    foreach device {PD2 PU2} {dict set g $device x $x2}
+    dict set g PG1 x [expr {$rule(edge_diff) + $end}]
+    set x [expr {$x2 + $long2 + $contact_region}]
+    dict set g PG2 x $x
+    dict set g width [snap5 [expr {$x + $L(PG2) + $end + $rule(edge_diff)}]]
+    dict set g q_x [expr {$x1 - $clear - $rule(licon)}]
+    dict set g nq_x [expr {$x2 + $long2 + $clear}]
+    dict set g nq_contact_x [expr {$x1 + $nq_contact}]
+    dict set g q_contact_x [expr {$x2 + $long2 + $q_contact}]
+    dict set g nq_pad [list $x1 [expr {$x1 + $nq_pad}]]
+    dict set g q_pad [list [expr {$x2 + $q_pad}] [expr {$x2 + max($short2, $long2 + $q_contact + $rule(licon) + $rule(pad_h))}]]
+
+    # vertical bands
+    dict set g vss_bottom [list 0.0 $rule(rail)]
+    set y [expr {$rule(rail) + $rule(m1_space)}]
+    dict set g wl_line [list $y [expr {$y + $rule(line)}]]
+    set wl_y [expr {$y + ($rule(line) - $rule(licon)) / 2.0}]
+    dict set g wl_contact_y $wl_y
+    set yn0 [expr {$wl_y + $rule(licon) + max($rule(licon_poly_diff), $rule(pad_v) + $rule(poly_diff))}]
+    dict set g main_bottom $yn0
+    set main_top [expr {$yn0 + max($W(PG1), $W(PD1), $W(PD2), $W(PG2))}]
+    dict set g main_top $main_top
+    # The top contacts of the strips end 0.06 um inside them, and their li1
+    # 0.08 um above, so the Q row keeps the li1 spacing from that. The li1
+    # of each gate contact reaches 0.08 um above and below it, so the extra
+    # storage contacts beside the pull-down gates stop lower (upper_top),
+    # since those beside PD2 lie under the Q gate contact.
+    set q_licon [expr {$main_top + max($rule(licon_poly_diff), \
+        $rule(li_ext) - $rule(licon_diff_end) + $rule(li_space))}]
+    dict set g q_licon_y $q_licon
+    dict set g upper_top [expr {$q_licon - 2 * $rule(li_ext) - $rule(li_space) - $rule(licon)}]
+    set nq_licon [expr {$q_licon + $rule(licon) + $rule(li_ext) + $rule(li_space)}]
+    dict set g nq_licon_y $nq_licon
+    set yp0 [expr {max($nq_licon + $rule(licon) + $rule(licon_poly_pdiff), \
+        $main_top + $rule(nwell_ndiff) + $rule(nwell_pdiff))}]
+    dict set g p_bottom $yp0
+    set p_top [expr {$yp0 + max($W(PU1), $W(PU2))}]
+    dict set g p_top $p_top
+    # the y-mirrored neighbour's pull-up gates end across the top edge
+    set top_margin [expr {max($rule(edge_diff), $rule(poly_endcap) + $rule(poly_space) / 2.0)}]
+    set height [snap5 [expr {$p_top + $top_margin}]]
+    dict set g height $height
+    dict set g vdd_top [list [expr {$height - $rule(rail)}] $height]
+    dict set g nwell [list [expr {$main_top + $rule(nwell_ndiff)}] $height]
+    return $g
+}
+
+# TAP STRAP
+# The strap beside a row of bitcells draws a p-tap under each VSS rail and an
+# n-tap under the VDD line. The row gives its height, its n-well band, every
+# metal1 line that passes through, the VSS rails (each on the bottom or top
+# edge) and the VDD line.
+set tap_width 0.86
+
+proc row_edge {line height} {
+    lassign $line y1 y2
+    if {abs($y1) < 1e-6} {
+        return bottom
+    }
+    if {abs($y2 - $height) < 1e-6} {
+        return top
+    }
+    return inner
+}
+
+# via1 of a metal2 strap on a line: 0.03 um in from the edge on a rail, over
+# the whole line inside the row
+proc strap_via {x1 x2 line height} {
+    global rule
+    lassign $line y1 y2
+    switch [row_edge $line $height] {
+        bottom {
+            set y1 $rule(m1_via_v)
+            set y2 [expr {$y1 + $rule(via)}]
+        }
+        top {
+            set y2 [expr {$height - $rule(m1_via_v)}]
+            set y1 [expr {$y2 - $rule(via)}]
+        }
+    }
+    rect m2contact $x1 $y1 $x2 $y2
+}
+
+proc tap_strap {row} {
+    global rule tap_width
+    set height [dict get $row height]
+    set width $tap_width
+    set vss_strap {0.07 0.33}
+    set vdd_strap {0.53 0.79}
+    set tap_x1 0.135
+    set tap_x2 [expr {$width - 0.135}]
+    set contact_x 0.345
+    set ptap_mcon_x 0.50
+    set ntap_mcon_x 0.135
+
+    # WELL AND LINES
+    lassign [dict get $row nwell] nw0 nw1
+    rect nwell 0 $nw0 $width $nw1
+    foreach line [dict get $row lines] {
+        lassign $line y1 y2
+        rect metal1 0 $y1 $width $y2
+    }
+
+    # P TAPS
+    # The tap diffusion reaches the cell edge so that it merges with the
+    # y-mirrored neighbour; the contact sits 0.10 um in, like the rail mcons.
+    foreach rail [dict get $row vss] {
+        switch [row_edge $rail $height] {
+            bottom {
+                set y $rule(rail_mcon)
+                set d1 0.0
+                set d2 [expr {$y + $rule(licon) + $rule(licon_diff_end)}]
+            }
+            top {
+                set y [expr {$height - $rule(rail_mcon) - $rule(licon)}]
+                set d1 [expr {$y - $rule(licon_diff_end)}]
+                set d2 $height
+            }
+            default {
+                error "VSS rail $rail is not on an edge of the row"
+            }
+        }
+        rect psubstratepdiff $tap_x1 $d1 $tap_x2 $d2
+        rect psubstratepcontact $contact_x $y [expr {$contact_x + $rule(licon)}] [expr {$y + $rule(licon)}]
+        rect locali [expr {$contact_x - $rule(li_ext)}] $y [expr {$ptap_mcon_x + $rule(mcon)}] [expr {$y + $rule(licon)}]
+        rect viali $ptap_mcon_x $y [expr {$ptap_mcon_x + $rule(mcon)}] [expr {$y + $rule(mcon)}]
+    }
+
+    # N TAP
+    # Centred on the VDD line where the well allows; a VDD rail on the edge
+    # leaves too little well above it, so the tap moves down, and its mcon
+    # stays on the rail.
+    lassign [dict get $row vdd] v1 v2
+    set y [floor5 [expr {($v1 + $v2 - $rule(licon)) / 2.0}]]
+    set tap_margin [expr {$rule(nwell_ntap) + $rule(licon_diff_end)}]
+    set y [expr {min($y, $nw1 - $tap_margin - $rule(licon))}]
+    if {$y < $nw0 + $tap_margin - 1e-6} {
+        error "the n-well band $nw0 $nw1 holds no n-tap"
+    }
+    set mcon_y [expr {min(max($y, $v1 + $rule(m1_mcon_v)), $v2 - $rule(m1_mcon_v) - $rule(mcon))}]
+    set nx $contact_x
+    rect nsubstratendiff [expr {$tap_x1 + 0.045}] [expr {$y - $rule(licon_diff_end)}] [expr {$tap_x2 - 0.045}] [expr {$y + $rule(licon) + $rule(licon_diff_end)}]
+    rect nsubstratencontact $nx $y [expr {$nx + $rule(licon)}] [expr {$y + $rule(licon)}]
+    rect locali $ntap_mcon_x [expr {min($y, $mcon_y)}] [expr {$nx + $rule(licon) + $rule(li_ext)}] [expr {max($y, $mcon_y) + $rule(licon)}]
+    rect viali $ntap_mcon_x $mcon_y [expr {$ntap_mcon_x + $rule(mcon)}] [expr {$mcon_y + $rule(mcon)}]
+
+    # STRAPS
+    # VSS joins every rail and VDD its line on metal2, so that every rail and
+    # the straps of a column meet in metal and not only through the substrate.
+    lassign $vss_strap s1 s2
+    rect metal2 $s1 0 $s2 $height
+    foreach rail [dict get $row vss] {
+        strap_via $s1 $s2 $rail $height
+    }
+    lassign $vdd_strap s1 s2
+    rect metal2 $s1 0 $s2 $height
+    strap_via $s1 $s2 [dict get $row vdd] $height
+
+    # PORTS
+    port_label VDD metal1 0.1 $v1 0.3 $v2 1
+    lassign [lindex [dict get $row vss] 0] y1 y2
+    port_label VSS metal1 0.1 $y1 0.3 $y2 2
+}
+
 # A stale .mag on the search path would be loaded and painted over, so the
 # old views go before the cell is opened.
 proc start_cell {cell} {
@@ -255,4 +546,23 @@ proc read_ports {cell} {
     set boxes [split [string trim [read $fh]] \n]
     close $fh
     return $boxes
+}
+
+# A bitcell with its tap strap abutted on the right. Each port of the
+# bitcell is labelled again in the top cell, on a copy of the metal beneath
+# it, because only top-cell labels name the unit's ports.
+proc draw_unit {unit cell tap cell_width} {
+    addpath build/mag
+    start_cell $unit
+    box values 0 0 0 0
+    getcell $cell child 0 0
+    box values [um $cell_width] 0 [um $cell_width] 0
+    getcell $tap child 0 0
+    set index 0
+    foreach item [read_ports $cell] {
+        lassign $item name layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+        port_label $name $layer $x1 $y1 $x2 $y2 [incr index]
+    }
+    write_views $unit
 }

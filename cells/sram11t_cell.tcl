@@ -4,38 +4,6 @@
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
-# diffusion contact with its li1 pad, centred in y on a strip of height w
-proc diff_contact {type x y0 w} {
-    global rule
-    set y [floor5 [expr {$y0 + ($w - $rule(licon)) / 2.0}]]
-    rect $type $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
-    rect locali $x [expr {$y - $rule(li_ext)}] [expr {$x + $rule(licon)}] [expr {$y + $rule(licon) + $rule(li_ext)}]
-    return $y
-}
-
-# poly contact with li1 over it; the poly pad reaches from px1 to px2.
-# A contact whose li1 leaves sideways gets no vertical li1 extension.
-proc poly_contact {x y px1 px2 {li vertical}} {
-    global rule
-    rect polysilicon $px1 [expr {$y - $rule(pad_v)}] $px2 [expr {$y + $rule(licon) + $rule(pad_v)}]
-    rect pcontact $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
-    if {$li eq "vertical"} {
-        rect locali $x [expr {$y - $rule(li_ext)}] [expr {$x + $rule(licon)}] [expr {$y + $rule(licon) + $rule(li_ext)}]
-    }
-}
-
-# mcon at (x, y) with a met1 pad, and a via1 beside it at (vx, vy)
-proc via_stack {x y vx vy} {
-    global rule
-    rect viali $x $y [expr {$x + $rule(mcon)}] [expr {$y + $rule(mcon)}]
-    rect m2contact $vx $vy [expr {$vx + $rule(via)}] [expr {$vy + $rule(via)}]
-    set x1 [expr {min($x - $rule(m1_mcon_h), $vx - $rule(m1_via_h))}]
-    set x2 [expr {max($x + $rule(mcon) + $rule(m1_mcon_h), $vx + $rule(via) + $rule(m1_via_h))}]
-    set y1 [expr {min($y - $rule(m1_mcon_v), $vy - $rule(m1_via_v))}]
-    set y2 [expr {max($y + $rule(mcon) + $rule(m1_mcon_v), $vy + $rule(via) + $rule(m1_via_v))}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
 # a second diffusion contact at x above the first one (bottom y1) on a strip
 # from y0 to y0 + w, its top 0.06 um inside the strip; none ("") where the
 # licon spacing does not fit
@@ -50,28 +18,7 @@ proc upper_contact {type x y0 w y1} {
     return $y
 }
 
-# one strip of series devices: {device left_extension right_extension} ...
-proc strip {type sizes g y0 devices} {
-    foreach item $devices {
-        lassign $item device left right
-        lassign [dict get $sizes $device] w l
-        set x [dict get $g $device x]
-        rect $type [expr {$x - $left}] $y0 [expr {$x + $l + $right}] [expr {$y0 + $w}]
-    }
-}
-
-# extension of a device's diffusion into the region towards a neighbour
-proc reach {sizes device neighbour region} {
-    global rule
-    set own [lindex [dict get $sizes $device] 0]
-    set other [lindex [dict get $sizes $neighbour] 0]
-    if {$other >= $own} {
-        return $region
-    }
-    return $rule(sd_overhang)
-}
-
-set sizes [read_sizes [file join $repo_dir sizing sram11t.sizes]]
+set sizes [read_sizes [file join $repo_dir sizing sram11t.sizes] $sram11t_devices]
 set g [floorplan $sizes]
 foreach device [dict keys $sizes] {
     lassign [dict get $sizes $device] W($device) L($device)
@@ -106,18 +53,8 @@ set f1 [expr {$X(NM3) - $X(NM1) - $L(NM1)}]
 set vss_region [expr {$X(NM4) - $X(NM3) - $L(NM3)}]
 set f2 [expr {$X(NM2) - $X(NM4) - $L(NM4)}]
 set nq_region [expr {$X(NA2) - $X(NM2) - $L(NM2)}]
-# A pull-down wider than its access device keeps its full width up to the
-# poly spacing from the access gate, so that a second Q or NQ contact fits
-# beside its gate; one contact at the narrow step left about 0.6 kOhm of
-# contact and diffusion in series with the stack.
-set q_reach [reach $sizes NM1 NA1 $q_region]
-if {$W(NM1) > $W(NA1)} {
-    set q_reach [expr {$q_region - $rule(poly_diff)}]
-}
-set nq_reach [reach $sizes NM2 NA2 $nq_region]
-if {$W(NM2) > $W(NA2)} {
-    set nq_reach [expr {$nq_region - $rule(poly_diff)}]
-}
+set q_reach [pulldown_reach $sizes NM1 NA1 $q_region]
+set nq_reach [pulldown_reach $sizes NM2 NA2 $nq_region]
 strip ndiffusion $sizes $g $yn0 [list \
     [list NA1 $end [reach $sizes NA1 NM1 $q_region]] \
     [list NM1 $q_reach [reach $sizes NM1 NM3 $f1]] \
@@ -264,14 +201,6 @@ foreach vdd_x $vdd_contacts {
 
 # COLUMN LINES ON METAL2
 set column [dict create]
-proc column_line {name x} {
-    global rule height column
-    set half [expr {$rule(m2_width) / 2.0}]
-    set x1 [floor5 [expr {$x - $half}]]
-    rect metal2 $x1 0 [expr {$x1 + $rule(m2_width)}] $height
-    dict set column $name [list $x1 [expr {$x1 + $rule(m2_width)}]]
-    return [expr {$x1 + ($rule(m2_width) - $rule(via)) / 2.0}]
-}
 
 # bit lines: via1 below the contact
 set via_gap 0.06

@@ -120,6 +120,22 @@ case cell_unknown {a cell that the table does not hold fails} -body {
     cell_entry sram99t_unit
 } -returnCodes error -match glob -result {*unknown cell 'sram99t_unit'*}
 
+case write_set_wl {a write set that drives WL fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} writes {library {one {BL 1 NBL 0 WL 1} zero {BL 0 NBL 1 WL 1}}}} {write_set test_unit library}
+} -returnCodes error -match glob -result {*drives WL, which is no column line*}
+
+case write_set_unknown_line {a write set that drives a line the cell lacks fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} writes {library {one {BL 1 RBL 0} zero {BL 0 RBL 1}}}} {write_set test_unit library}
+} -returnCodes error -match glob -result {*drives RBL*}
+
+case write_set_unequal {write one and write zero of a set must drive the same lines} -body {
+    with_cell {ports {BL NBL WL VDD VSS} writes {library {one {BL 1 NBL 0} zero {BL 0}}}} {write_set test_unit library}
+} -returnCodes error -match glob -result {*other lines in write one and write zero*}
+
+case write_set_bad_level {a write level other than 0 or 1 fails} -body {
+    with_cell {ports {BL NBL WL VDD VSS} writes {library {one {BL 1 NBL 0} zero {BL 0 NBL 2}}}} {write_set test_unit library}
+} -returnCodes error -match glob -result {*sets NBL to '2' in write zero*}
+
 case ports_in_order {instance nodes follow each cell's port order, with overrides} -body {
     list [port_nodes sram11t_unit] [port_nodes sram11t_unit {BL high VDD vdd_q1}] [port_nodes sram6t_unit {NBL low}]
 } -result {{bl nbl rbl lw rw wl rwl vdd 0} {high nbl rbl lw rw wl rwl vdd_q1 0} {bl low wl vdd 0}}
@@ -460,26 +476,29 @@ case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the
 } -result {1 1}
 
 # SWEEP AGAINST THE EXTRACTED UNIT
-# The sizing sweep's hold and half-select SNM of the committed sizes at tt
-# 27 C, on the schematic, against the benches on the extraction. Each lobe
-# of the extraction must lie within 5 % of the sweep's figure, which fails a
-# factor of 2 and a lobe taken from the wrong region (the half-select
-# lens around Q = NQ is a tenth of the outer lobes where it exists).
-# The sizes file and the sweep table are read by the sizing script's own
-# parsers, in an interpreter of their own.
-proc sweep_figures {corner} {
+# The sizing sweep's SNM of the committed sizes at tt 27 C, on the
+# schematic, against the benches on the extraction: hold and half-select of
+# the 11T cell, hold and read of the 6T peer. Each lobe of the extraction
+# must lie within 5 % of the sweep's figure, which fails a factor of 2 and a
+# lobe taken from the wrong region or state (the half-select lens around
+# Q = NQ is a tenth of the outer lobes where it exists, and the 6T hold lobe
+# is about twice its read lobe). The sizes file and the sweep table are read
+# by the sizing script's own parsers, in an interpreter of their own.
+proc sweep_figures {cell corner} {
+    set devices {sram11t {NM1 NA1} sram6t {PD1 PG1}}
     set sizing [interp create]
     try {
         $sizing eval [list set argv0 ""]
         $sizing eval [list source [file join $::repo sizing size_cell.tcl]]
-        set sizes [$sizing eval [list parse_sizes [read_text [file join $::repo sizing sram11t.sizes]] sram11t.sizes]]
-        set records [$sizing eval [list parse_sweep [read_text [file join $::repo sizing sram11t.sweep]] sram11t.sweep]]
+        set sizes [$sizing eval [list parse_sizes [read_text [file join $::repo sizing $cell.sizes]] $cell.sizes $cell]]
+        set records [$sizing eval [list parse_sweep [read_text [file join $::repo sizing $cell.sweep]] $cell.sweep $cell]]
     } finally {
         interp delete $sizing
     }
-    set candidate [list {*}[dict get $sizes NM1] [lindex [dict get $sizes NA1] 0]]
+    lassign [dict get $devices $cell] pulldown access
+    set candidate [list {*}[dict get $sizes $pulldown] [lindex [dict get $sizes $access] 0]]
     if {![dict exists $records $candidate $corner]} {
-        error "sram11t.sweep has no line for the committed sizes ($candidate nm) at $corner"
+        error "$cell.sweep has no line for the committed sizes ($candidate nm) at $corner"
     }
     return [dict get $records $candidate $corner]
 }
@@ -495,17 +514,25 @@ case lobes_parsed {lobes are read from the bench, and a bench without them fails
     list [bench_lobes "snm_mv = 1\n# lobes 612.5 and 610.25 mV\n"] [catch {bench_lobes "snm_mv = 1\n"}]
 } -result {{612.5 610.25} 1}
 
-case sweep_against_extraction {hold and half-select lobes of the extraction within 5 % of the sweep at tt 27 C} -body {
-    set sweep [sweep_figures {tt 27}]
+proc lobes_against_sweep {cell modes} {
+    set sweep [sweep_figures $cell {tt 27}]
     set result {}
-    foreach mode {hold halfselect} {
-        set output [run_bench dc_margin sram11t_unit $mode]
+    foreach mode $modes {
+        set output [run_bench dc_margin ${cell}_unit $mode]
         lassign [bench_lobes $output] q1 q0
         set expected [dict get $sweep $mode]
-        puts "$mode at tt 27 C: sweep $expected mV, extraction lobes $q1 and $q0 mV"
+        puts "$cell $mode at tt 27 C: sweep $expected mV, extraction lobes $q1 and $q0 mV"
         lappend result [within_percent $q1 $expected 5] [within_percent $q0 $expected 5]
     }
     return $result
+}
+
+case sweep_against_extraction {hold and half-select lobes of the extraction within 5 % of the sweep at tt 27 C} -body {
+    lobes_against_sweep sram11t {hold halfselect}
+} -result {1 1 1 1}
+
+case peer_sweep_against_extraction {hold and read lobes of the 6T extraction within 5 % of the sweep at tt 27 C} -body {
+    lobes_against_sweep sram6t {hold read}
 } -result {1 1 1 1}
 
 # WRITE DELAY AGAINST A SECOND TRANSIENT

@@ -54,6 +54,15 @@ proc fake_ngspice {name} {
     return [list [info nameofexecutable] [file join $::cases fake_ngspice_$name.tcl]]
 }
 
+# The benches run the ngspice on PATH, so a fake one goes in a folder ahead of it.
+proc fake_ngspice_path {name} {
+    set folder [new_folder]
+    set path [file join $folder ngspice]
+    write_file $path "#!/bin/sh\nexec [info nameofexecutable] [file join $::cases fake_ngspice_$name.tcl] \"\$@\"\n"
+    file attributes $path -permissions 0755
+    return $folder:$::env(PATH)
+}
+
 # Reported figures come from the comment lines of the committed sizes file.
 proc reported {label} {
     set text [read_file [file join $::repo sizing sram11t.sizes]]
@@ -248,6 +257,34 @@ case ngspice_exit {a non-zero exit of ngspice fails the run} -body {
     outcome [run_script [list -ngspice [fake_ngspice failing] -out [new_folder]]]
 } -match glob -result {fail 1 {*ngspice failed on deck*exit 3*simulation aborted*} written {}}
 
+# CELLS
+case unknown_cell {cell sram99t is refused before anything runs, for a sweep and for -netlist} -body {
+    list [outcome [run_script [list -cell sram99t -out [new_folder]]]] \
+        [outcome [run_script [list -netlist -cell sram99t -out [new_folder]]]]
+} -match glob -result {{fail 1 {*unknown cell 'sram99t' (supported: sram11t, sram6t)*} written {}} {fail 1 {*unknown cell 'sram99t'*} written {}}}
+
+case cell_netlists {-netlist writes the netlists of every cell, or of the cell that -cell names} -body {
+    list [outcome [run_script [list -netlist -out [new_folder]]]] \
+        [outcome [run_script [list -netlist -cell sram6t -out [new_folder]]]] \
+        [outcome [run_script [list -netlist -cell sram11t -out [new_folder]]]]
+} -result {{pass sram11t_cell.spice sram11t_unit.spice sram6t_cell.spice sram6t_unit.spice} {pass sram6t_cell.spice sram6t_unit.spice} {pass sram11t_cell.spice sram11t_unit.spice}}
+
+case peer_sizes_of_other_cell {an 11T sizes file given for sram6t is rejected} -body {
+    outcome [run_script [list -netlist -cell sram6t -sizes [file join $cases width_0.42.sizes] -out [new_folder]]]
+} -match glob -result {fail 1 {*unknown device PM1*} written {}}
+
+case peer_ngspice_option {-ngspice is refused for sram6t, whose benches run the ngspice on PATH} -body {
+    outcome [run_script [list -cell sram6t -ngspice [fake_ngspice failing] -out [new_folder]]]
+} -match glob -result {fail 1 {*-ngspice applies only to the sweep of sram11t*} written {}}
+
+case peer_bench_exit {a non-zero exit of ngspice in a bench fails the 6T sweep} -body {
+    outcome [run_script [list -cell sram6t -jobs 1 -out [new_folder]] [list PATH [fake_ngspice_path failing]]]
+} -match glob -result {fail 1 {*the hold bench at tt 27C on 0.42/0.15 0.42 failed (exit 1)*simulation aborted*} written {}}
+
+case peer_bench_silent {no output from ngspice in a bench fails the 6T sweep} -body {
+    outcome [run_script [list -cell sram6t -jobs 1 -out [new_folder]] [list PATH [fake_ngspice_path silent]]]
+} -match glob -result {fail 1 {*the hold bench at tt 27C on 0.42/0.15 0.42 failed (exit 1)*} written {}}
+
 # WORST CORNER
 case worst_lowest {the lowest value is picked in either order} -body {
     list [worst_corner {{sf -40} 1.31 {fs 125} 1.02} lowest] \
@@ -333,6 +370,25 @@ case netlists_reproduce {-netlist on the committed sizes gives the committed net
     }
     list [dict get $result code] $differences
 } -result {0 {}}
+
+case peer_netlists_reproduce {-netlist alone and -netlist on the committed 6T sizes give the committed netlists} -body {
+    set every [new_folder]
+    set single [new_folder]
+    set codes [list [dict get [run_script [list -netlist -out $every]] code] \
+        [dict get [run_script [list -netlist -cell sram6t -sizes sizing/sram6t.sizes -out $single]] code]]
+    set differences {}
+    foreach name [concat $netlists {sram6t_cell.spice sram6t_unit.spice}] {
+        if {[read_file [file join $every $name]] ne [read_file [file join cells $name]]} {
+            lappend differences $name
+        }
+    }
+    foreach name {sram6t_cell.spice sram6t_unit.spice} {
+        if {[read_file [file join $single $name]] ne [read_file [file join cells $name]]} {
+            lappend differences "$name of -sizes"
+        }
+    }
+    list $codes $differences
+} -result {{0 0} {}}
 
 case drawn_pitch {the RBL estimate uses the drawn height of sram11t_cell} -body {
     set drawn [read_file [file join build mag sram11t_cell.size]]
@@ -461,6 +517,123 @@ case bench_figure_once {a figure printed twice, never or garbled fails} -body {
         [catch {bench_figure "snm_mv = 6.1.2\n" snm_mv demo}]
 } -result {612.5 1 1 1}
 
+# PEER CHOICE
+# Figures of a 6T candidate, limited by its read SNM unless the base says otherwise
+proc peer_figures {low_corner low_values {base {hold 700 read 250 write 500 leakage 12}}} {
+    figures_at $low_corner $low_values $base
+}
+set write_limited {hold 700 read 400 write 300 leakage 12}
+
+# The choice between two candidates, given in both orders
+proc peer_pick {first first_figures second second_figures} {
+    list [choose_peer [dict create $first $first_figures $second $second_figures]] \
+        [choose_peer [dict create $second $second_figures $first $first_figures]]
+}
+
+set small_wins {{600 150 420} {600 150 420}}
+set large_wins {{1000 150 420} {1000 150 420}}
+
+case peer_areas {a wider pull-down draws a larger 6T cell, which the area cases below rely on} -body {
+    expr {[peer_area {600 150 420}] < [peer_area {1000 150 420}]}
+} -result 1
+
+case peer_greater_margin {the greater lesser margin wins, whichever candidate holds it, in either order} -body {
+    list [peer_pick {600 150 420} [peer_figures {sf 125} {read 240}] {1000 150 420} [peer_figures {sf 125} {read 260}]] \
+        [peer_pick {600 150 420} [peer_figures {sf 125} {read 260}] {1000 150 420} [peer_figures {sf 125} {read 240}]]
+} -result [list $large_wins $small_wins]
+
+case peer_read_edge {a read SNM 0.01 mV under the larger cell's loses, an equal or 0.01 mV greater one wins} -body {
+    lmap value {249.99 250 250.01} {
+        peer_pick {600 150 420} [peer_figures {sf 125} [list read $value]] {1000 150 420} [peer_figures {sf 125} {}]
+    }
+} -result [list $large_wins $small_wins $small_wins]
+
+case peer_write_edge {a write margin 0.01 mV under the larger cell's loses, an equal or 0.01 mV greater one wins} -body {
+    lmap value {299.99 300 300.01} {
+        peer_pick {600 150 420} [peer_figures {fs -40} [list write $value] $write_limited] \
+            {1000 150 420} [peer_figures {fs -40} {} $write_limited]
+    }
+} -result [list $large_wins $small_wins $small_wins]
+
+case peer_read_against_write {a read-limited and a write-limited candidate are judged by each one's lesser margin} -body {
+    list [peer_pick {1000 150 420} [peer_figures {sf 125} {}] {600 150 500} [peer_figures {fs -40} {write 260} $write_limited]] \
+        [peer_pick {1000 150 420} [peer_figures {sf 125} {}] {600 150 500} [peer_figures {fs -40} {write 240} $write_limited]]
+} -result {{{600 150 500} {600 150 500}} {{1000 150 420} {1000 150 420}}}
+
+case peer_area_first {of equal margins the smaller area wins over the narrower pull-down, in either order, and a greater margin over a smaller area} -body {
+    list [peer_better {{1000 150 420} 250 7000000} {{600 150 420} 250 8000000}] \
+        [peer_better {{600 150 420} 250 8000000} {{1000 150 420} 250 7000000}] \
+        [peer_better {{1000 150 420} 250.01 8000000} {{600 150 420} 250 7000000}]
+} -result {1 0 1}
+
+case peer_equal_entries {of equal margins and areas the narrower pull-down, then the narrower access device wins, in either order} -body {
+    list [peer_better {{700 150 500} 250 8000000} {{750 150 420} 250 8000000}] \
+        [peer_better {{750 150 420} 250 8000000} {{700 150 500} 250 8000000}] \
+        [peer_better {{750 150 420} 250 8000000} {{750 150 500} 250 8000000}] \
+        [peer_better {{750 150 500} 250 8000000} {{750 150 420} 250 8000000}] \
+        [peer_better {{750 150 420} 250 8000000} {{750 150 420} 250 8000000}]
+} -result {1 0 1 0 0}
+
+case peer_none {a sweep in which every candidate loses a state on read fails} -body {
+    choose_peer [dict create {600 150 420} [peer_figures {sf 125} {read 0}] {1000 150 420} [peer_figures {sf -40} {read 0}]]
+} -returnCodes error -match glob -result {no candidate of the sweep keeps a read SNM and a write margin above zero*}
+
+case peer_summary_worst {worst corners are found wherever they lie, and the lesser margin names its figure} -body {
+    set early [peer_summary [peer_figures {tt -40} {read 210 hold 650}]]
+    set late [peer_summary [peer_figures {fs 125} {write 200}]]
+    list [dict get $early read] [dict get $early hold] [dict get $early lesser] [dict get $early limit] \
+        [dict get $late write] [dict get $late lesser] [dict get $late limit]
+} -result {{210 {tt -40}} {650 {tt -40}} 210 read {200 {fs 125}} 200 write}
+
+case peer_ratios {the cell ratio and the pull-up ratio are of W/L} -body {
+    list [lmap ratio [peer_ratios [candidate_sizes {750 150 420} sram6t]] {format %.4f $ratio}] \
+        [lmap ratio [peer_ratios {PU1 {420 150} PD1 {1000 300} PG1 {500 150}}] {format %.4f $ratio}]
+} -result {{1.7857 1.0000} {1.0000 1.1905}}
+
+case peer_edge_note {a choice at the widest pull-down or access device of the sweep is noted in the sizes file} -body {
+    set notes {}
+    foreach {narrow wide} {240 260 260 240} {
+        set records [dict create {600 150 500} [peer_figures {sf 125} [list read $narrow]] \
+            {1000 150 420} [peer_figures {sf 125} [list read $wide]]]
+        lappend notes [lsearch -all -inline -glob [dict get [derive_peer $records] comments] "*widest*"]
+    }
+    set notes
+} -result {{{pull-down at the widest W of the sweep, past which the lesser margin may still grow}} {{access device at the widest W of the sweep, past which the lesser margin may still grow}}}
+
+# PEER TABLE
+proc peer_table {} {
+    sweep_text [dict create {750 150 420} [peer_figures {sf 125} {read 231.5}]] sram6t
+}
+
+case peer_table_round_trip {a written 6T table reads back to the same records and names its schematic and figures} -body {
+    set parsed [parse_sweep [peer_table] demo sram6t]
+    list [dict get $parsed {750 150 420} {sf 125} read] [expr {[sweep_text $parsed sram6t] eq [peer_table]}] \
+        [regexp -line {^# schematic sram6t_unit .* hold and read \(geometry\)} [peer_table]] \
+        [regexp -line {^# pull-down W/L um, access W um, corner, hold SNM mV, read SNM mV,} [peer_table]]
+} -result {231.5 1 1 1}
+
+case peer_table_garbled {a garbled, short, incomplete or repeated line of a 6T table fails, the table itself reads} -body {
+    set text [peer_table]
+    regexp -line {^0.75/0.15 .* fs_125 .*$} $text line
+    list [catch {parse_sweep [string map {"0.75/0.15" "0.75-0.15"} $text] demo sram6t}] \
+        [catch {parse_sweep [regsub -line {^(0.75/0.15 .* tt_27 .*)\s+\S+$} $text {\1}] demo sram6t}] \
+        [catch {parse_sweep [string map {" 231.50 " " 23l.50 "} $text] demo sram6t}] \
+        [catch {parse_sweep [regsub -line {^0.75/0.15 .* ff_m40 .*\n} $text {}] demo sram6t}] \
+        [catch {parse_sweep "$text$line\n" demo sram6t}] \
+        [catch {parse_sweep $text demo sram6t}]
+} -result {1 1 1 1 1 0}
+
+case peer_table_other_cell {a 6T table read as sram11t fails, as does an 11T table read as sram6t} -body {
+    list [catch {parse_sweep [peer_table] demo sram11t} first] $first \
+        [catch {parse_sweep [one_candidate_table] demo sram6t} second] $second
+} -match glob -result {1 {demo is no sweep table of sram11t_unit*} 1 {demo is no sweep table of sram6t_unit*}}
+
+case peer_sweep_files {a 6T table given by -sweep is read, and a garbled, incomplete or repeated line fails with nothing written} -body {
+    lmap name {one garbled incomplete repeated} {
+        outcome [run_script [list -cell sram6t -sweep [file join $cases sram6t_$name.sweep] -out [new_folder]]]
+    }
+} -match glob -result {{pass sram6t.sizes sram6t.sweep sram6t_cell.spice sram6t_unit.spice} {fail 1 {*line 10 not understood*oops*} written {}} {fail 1 {*no line for 0.75/0.15 0.42 at ff 125C*} written {}} {fail 1 {*0.75/0.15 0.42 at fs 125C given twice*} written {}}}
+
 # The committed sizes must follow from the committed sweep.
 case committed_choice {the committed sweep gives the committed stack and access sizes} -body {
     set records [parse_sweep [read_file sizing/sram11t.sweep] sram11t.sweep]
@@ -470,5 +643,26 @@ case committed_choice {the committed sweep gives the committed stack and access 
         [expr {[dict get $sizes NA1] eq [list $access 150] && [dict get $sizes NA2] eq [list $access 150]}] \
         [expr {[sweep_text $records] eq [read_file sizing/sram11t.sweep]}]
 } -result {1 1 1}
+
+case sweep_reproduces {-sweep on each committed table gives the committed sizes file, table and netlist devices} -body {
+    lmap cell {sram11t sram6t} {
+        set folder [new_folder]
+        set result [run_script [list -cell $cell -sweep sizing/$cell.sweep -out $folder]]
+        set differences {}
+        foreach name [list sizing/$cell.sizes sizing/$cell.sweep] {
+            if {[read_file [file join $folder [file tail $name]]] ne [read_file $name]} {
+                lappend differences [file tail $name]
+            }
+        }
+        # The first line names the sizes file in the -out folder.
+        foreach name [list ${cell}_cell.spice ${cell}_unit.spice] {
+            set written [lrange [split [read_file [file join $folder $name]] \n] 1 end]
+            if {$written ne [lrange [split [read_file [file join cells $name]] \n] 1 end]} {
+                lappend differences $name
+            }
+        }
+        list [dict get $result code] $differences
+    }
+} -result {{0 {}} {0 {}}}
 
 finish
