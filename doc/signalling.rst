@@ -214,12 +214,20 @@ gate noise holds the old state: the write butterfly and its noise search
 both reach the end of their range, and the bench prints the library write's
 butterfly as capped at the sweep window. The noise search counts a sweep
 whose top already holds the new data as capped, although it meets a fold
-between two new-data states near 1.4 to 1.5 V further down. At sf_m40 the
-geometry finds a shallow neck of 1307.6 mV near the diagonal of that eye
-(its gap dips by about 26 mV from 1.88 V and rises to 1.92 V at the data
-edge), and prints it; the noise search there is capped, and no ratio is
-taken for the library write. Whether that neck is a real onset of a
-second state was not simulated.
+between two new-data states near 1.4 to 1.5 V further down. At sf_m40 and
+sf_125 the geometry finds a shallow neck near the diagonal of that eye
+(1305.9 and 1561.2 mV), and prints it; the noise search there is capped,
+and no ratio is taken for the library write. Whether such a neck is a real
+onset of a second state was not simulated.
+
+The write curves are taken with the loop broken at the gates, as the hold
+curves are: each copy drives one inverter's gates from the sweep source
+and leaves both storage nodes free. Until the 6T peer was measured they
+were taken by forcing a storage node, which drew the opposite inverter's
+current through the shared supply resistance. On the peer's 1.80 um
+pull-downs at ff_m40 that folded one curve back on itself, and on the 11T
+cell it lifted the uncut write butterfly by 0.5 % to 2.3 % (write_xcheck
+1.0096 to 1.0265 then, 1.0015 to 1.0051 now).
 
 The write geometry is cross-checked on the uncut write instead: the same
 bit-line values with both footers on (LW = RW = 1, WL = VDD), a bench
@@ -238,58 +246,58 @@ write.xcheck_ratio, and its margin shows what the footer cut buys.
    * - tt_27
      - 748.4
      - 666.2
-     - 676.3
-     - 1.0162
+     - 668.5
+     - 1.0045
    * - tt_m40
      - 735.6
      - 678.5
-     - 689.4
-     - 1.013
+     - 683.0
+     - 1.0037
    * - tt_125
      - 780.0
      - 654.8
-     - 656.6
-     - 1.0173
+     - 647.6
+     - 1.0033
    * - ss_m40
      - 670.6
      - 624.5
-     - 686.0
-     - 1.0096
+     - 682.5
+     - 1.0044
    * - ss_125
      - 693.0
      - 585.8
-     - 643.6
-     - 1.0127
+     - 637.8
+     - 1.0035
    * - ff_m40
      - 796.7
      - 726.0
-     - 684.8
-     - 1.0213
+     - 673.9
+     - 1.005
    * - ff_125
      - 869.2
      - 711.0
-     - 661.0
-     - 1.0256
+     - 647.8
+     - 1.0051
    * - sf_m40
      - 890.8
      - 846.8
-     - 651.9
-     - 1.0225
+     - 638.5
+     - 1.0015
    * - sf_125
      - 917.6
      - 816.1
-     - 647.2
-     - 1.0265
+     - 632.5
+     - 1.0032
    * - fs_m40
      - 588.0
      - 519.4
-     - 694.5
-     - 1.0116
+     - 689.9
+     - 1.005
    * - fs_125
      - 661.4
      - 506.3
-     - 627.8
-     - 1.0134
+     - 621.2
+     - 1.0028
 
 At every corner the footer cut buys write margin: the library write's
 margin lies 44.0 mV (sf_m40) to 158.2 mV (ff_125) above the uncut write's,

@@ -481,9 +481,10 @@ case ncurve_currents_against_devices {SINM within 5 % and WTI within 15 % of the
 # the 11T cell, hold and read of the 6T peer. Each lobe of the extraction
 # must lie within 5 % of the sweep's figure, which fails a factor of 2 and a
 # lobe taken from the wrong region or state (the half-select lens around
-# Q = NQ is a tenth of the outer lobes where it exists, and the 6T hold lobe
-# is about twice its read lobe). The sizes file and the sweep table are read
-# by the sizing script's own parsers, in an interpreter of their own.
+# Q = NQ is a tenth of the outer lobes where it exists, and the 6T hold
+# lobe is a third wider than its read lobe). The sizes file and the sweep
+# table are read by the sizing script's own parsers, in an interpreter of
+# their own.
 proc sweep_figures {cell corner} {
     set devices {sram11t {NM1 NA1} sram6t {PD1 PG1}}
     set sizing [interp create]

@@ -4,7 +4,8 @@ Hand-drawn SKY130 SRAM leaf cells and the Magic Tcl scripts that tile them, for
 mixed-signal chips whose SRAM sits beside sky130_fd_sc_hd logic. The first
 release centres on the 11T cell of "Process Tolerant and Power Efficient SRAM
 Cell for Internet of Things Applications" (section 3), on nfet_01v8 and
-pfet_01v8 at 1.8 V under ordinary logic rules.
+pfet_01v8 at 1.8 V under ordinary logic rules, with a plain 6T cell drawn
+and measured beside it under the same rules.
 
 ## Status
 
@@ -14,13 +15,21 @@ pfet_01v8 at 1.8 V under ordinary logic rules.
 | sram_tap | drawn (`cells/sram_tap.tcl`): n-tap, p-taps, metal2 VDD and VSS straps |
 | sram11t_unit | one bitcell beside one tap strap; drc, lvs and pex in every CI run |
 | bitcell benches | hold, hold_published, read, halfselect, write, ncurve, leak and retention on the extracted unit at all eleven corners, read and write over 40 mismatch samples |
-| 6T peer, periphery, tiles, views | not built yet; each is a row of `signoff/pending` |
+| sram6t_cell, sram6t_tap, sram6t_unit | the 6T peer, drawn in Magic Tcl (`cells/sram6t_cell.tcl`, the strap from the same procedure as sram_tap), sizes from `sizing/sram6t.sizes`; drc and pex of the strap and the unit and lvs of the unit in every CI run |
+| 6T benches | hold_6t, read_6t, write_6t and leak_6t on the extracted sram6t_unit at all eleven corners |
+| periphery, tiles, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
 RW) run vertically on metal2, and row lines (WL, RWL) with the VDD line and the
 two VSS rails run horizontally on metal1. The n-well is a horizontal band, so
 that a tap strap placed beside the cells in a row reaches every well.
+
+The 6T peer has the devices PU1, PU2, PD1, PD2, PG1 and PG2 and the ports BL
+NBL WL VDD VSS. Its VSS rail runs along the bottom edge and its VDD rail and
+n-well along the top edge, so that rows mirrored in y share both rails and
+the well. Its tap strap sram6t_tap is drawn by the same procedure as sram_tap
+(`tap_strap` in `cells/layout.tcl`), from the 6T row's height and bands.
 
 ## Sizes
 
@@ -60,12 +69,38 @@ sizes of the library (stack 0.42 / 0.935 um, access 0.485 um) stand in the
 table as its first candidate: 561.6 mV of hold SNM at fs 125 C, and no
 half-select state at all at sf -40 C and sf 125 C.
 
+### 6T peer
+
+`tclsh sizing/size_cell.tcl -cell sram6t` sizes the 6T peer by the same kind
+of sweep. The peer is a conventional cell: PU1 and PU2 stay at the model
+minimum, and the pull-down W (0.42 to 2.00 um) and the access W (0.42, 0.50
+and 0.60 um), all at L 0.15 um, are swept through the benches hold_6t and
+read_6t (geometry), write_6t (margin) and leak_6t on the schematic unit at the
+eleven corners. The script keeps the pair with the greatest lesser of the
+worst read SNM (WL = 1 with both bit lines at VDD) and the worst 1 ns write
+margin. A higher cell ratio (pull-down over access) raises the read SNM and
+lowers the write margin, so the lesser margin peaks where the two cross. The
+sweep of 2026-12-25 (`tclsh sizing/size_cell.tcl -cell sram6t -jobs 7`, 28
+minutes) is committed as the generated table `sizing/sram6t.sweep`.
+
+| devices | W / L (um) | set by |
+|---|---|---|
+| PU1, PU2 | 0.42 / 0.15 | model minimum |
+| PD1, PD2 | 1.80 / 0.15 | greatest lesser margin, 414.8 mV: the worst write margin (fs 125 C), beside a worst read SNM of 417.6 mV (sf 125 C). At 1.70 um the read SNM limits it to 412.6 mV, at 2.00 um the write margin to 406.5 mV |
+| PG1, PG2 | 0.42 / 0.15 | model minimum; the best pull-down with a 0.50 um access device keeps 408.1 mV, with 0.60 um 384.6 mV |
+
+The cell ratio is 4.29 and the pull-up ratio (access over pull-up) 1.00. At
+a cell ratio of 1.90 (pull-down 0.80 um) the worst read SNM would be 312.3
+mV, so the peer pays area for its read disturb at sf 125 C.
+
 As drawn by `make` (from the cell scripts' output), sram11t_cell is
 3.150 x 5.330 um (16.79 um2), sram_tap is 0.860 x 5.330 um and sram11t_unit is
 4.010 x 5.330 um (21.37 um2) in pitch. Signoff's figure
 sram11t_unit.area_um2 (22.376 um2 in the run below) is the bounding box of
 the GDS, in which the p+ implant of the tap strap's p-taps reaches 0.125 um
-past the bottom and top row edges.
+past the bottom and top row edges. sram6t_cell is 2.590 x 4.315 um (11.18
+um2), sram6t_tap 0.860 x 4.315 um and sram6t_unit 3.450 x 4.315 um (14.89
+um2) in pitch.
 
 ## Bitcell results
 
@@ -87,7 +122,7 @@ of the intact cell).
 | write_margin_mc | mean - 3 sigma at least 200 mV | 590.04 mV (mean 712.36, sigma 40.77) | tt_m40 | 631.0 mV (mean 724.9, sigma 31.31) | tt_m40 |
 | leakage | at most 100 pA | 14.734 pA | tt_27 | 14.693 pA | tt_27 |
 | hold_xcheck, read_xcheck | 0.9 to 1.11 | 0.9995 to 1.0021 | fs_125 lowest, sf_125 highest | 1.0068 to 1.0116 | ff_m40 highest |
-| write_xcheck | 0.9 to 1.11 | 1.0096 to 1.0265 (uncut write) | ss_m40 lowest, sf_125 highest | 1.0, two capped values | every corner |
+| write_xcheck | 0.9 to 1.11 | 1.0015 to 1.0051 (uncut write) | sf_m40 lowest, ff_125 highest | 1.0, two capped values | every corner |
 | halfselect_snm (own) | at least 200 mV | 204.33 mV | sf_125 | not measured | |
 | halfselect_xcheck (own) | 0.9 to 1.11 | 1.0092 to 1.0183 | ss_m40 lowest, ff_125 highest | not measured | |
 
@@ -95,26 +130,69 @@ The hold SNM now ranges from 631.51 mV (ff_125) to 762.5 mV (fs_m40) and
 the half-select SNM from 204.33 mV (sf_125) to 423.61 mV (fs_m40). The
 uncut write (both footers on, a bench configuration whose butterfly is
 finite) has a write margin of 506.3 mV (fs_125) to 846.8 mV (sf_m40) and a
-butterfly of 627.8 mV (fs_125) to 694.5 mV (fs_m40), against the library
+butterfly of 621.2 mV (fs_125) to 689.9 mV (fs_m40), against the library
 write's 588.0 mV (fs_m40) to 917.6 mV (sf_125). The library write's
-butterfly is capped at the sweep window at ten corners. At sf_m40 the
-geometry finds a shallow neck of 1307.6 mV near the diagonal, while the
-noise search already holds the new data at the top of its window and is
-capped; no ratio is taken for the library write (doc/signalling.rst).
+butterfly is capped at the sweep window at nine corners. At sf_m40 and
+sf_125 the geometry finds a shallow neck near the diagonal (1305.9 and
+1561.2 mV), while the noise search already holds the new data at the top of
+its window and is capped; no ratio is taken for the library write
+(doc/signalling.rst). The write curves are taken with the loop broken at
+the gates since the 6T peer was added; forcing a storage node had lifted
+the uncut write butterfly by 0.5 % to 2.3 %.
 
 The read SNM equals the hold SNM to 0.01 mV, because the read stack (NM5 to
 NM7) only senses NQ through a gate. The published hold signalling (RW low)
 loses Q = 1 at DC at 27 C and 125 C; doc/signalling.rst gives its figures.
 
+## 11T cell beside the 6T peer
+
+Both cells are drawn under the same rules and measured by the same bench
+code on their extracted units at the eleven corners. The figures are the
+worst corner of each, from the same signoff run of `make test` on
+2026-12-25 (values.csv of that run); the areas are the drawn pitch of the
+cell and of the unit with its tap strap.
+
+| figure | sram11t | corner | sram6t | corner |
+|---|---|---|---|---|
+| cell area | 16.79 um2 (3.150 x 5.330 um) | | 11.18 um2 (2.590 x 4.315 um) | |
+| unit area in pitch, with tap strap (signoff's bounding box) | 21.37 um2 (22.376) | | 14.89 um2 (15.318) | |
+| hold SNM | 631.51 mV | ff_125 | 598.58 mV | sf_125 |
+| read SNM | 631.51 mV (RWL read, through NM5 to NM7) | ff_125 | 413.53 mV (WL = 1, BL = NBL = VDD) | sf_125 |
+| WL half-select SNM, the 6T read state | 204.33 mV | sf_125 | 413.53 mV | sf_125 |
+| write margin, 1 ns WL pulse | 588.0 mV | fs_m40 | 435.5 mV | fs_125 |
+| write butterfly | capped at nine corners; 621.2 mV uncut | fs_125 | 515.2 mV | fs_125 |
+| leakage at tt 27 C | 14.734 pA | tt_27 | 15.403 pA | tt_27 |
+| hold, read and write cross-checks | 0.9995 to 1.0051 | | 1.0000 to 1.0080 | |
+
+The 11T cell buys 218 mV of worst read SNM and 152.5 mV of worst write
+margin for 1.50 times the cell area (1.44 times the unit), and leaks 4 %
+less at tt 27 C. Its weak point is the state that it shares with the 6T
+read: a half-selected word line on a precharged column, where its footed
+two-device stack keeps only 204.33 mV against the 6T's single 1.80 um
+pull-down. The 6T peer's hold SNM lies 33 mV under the 11T cell's at its
+worst corner.
+
+The 6T read SNM has a second method at tt 27 C: tests/test_benches.tcl
+holds both lobes of the extraction within 5 % of the sizing sweep's
+schematic figure, which fails a factor of 2 and the hold lobe taken for the
+read lobe (1.34 times the read lobe there). In the test_benches run of the
+same `make test` the schematic gave 505.29 mV and the extraction 501.79 and
+503.50 mV; the hold lobes were 675.12 mV against 672.74 and 673.29 mV.
+
+For context only, the paper's table 12 gives at 45 nm and 1 V a hold SNM of
+400 mV for both cells, a read SNM of 160 mV for its 6T cell and 460 mV for
+its 11T cell, a write noise margin of 370 and 450 mV, and 2.42 times the 6T
+cell's area for the 11T cell.
+
 ## Commands
 
 On a fresh machine, from the repository root:
 
-    make        # writes the netlists from the sizes file and every layout into build/
+    make        # writes the netlists from the sizes files and every layout into build/
     make test   # own tests, then signoff run signoff/sram11t.toml, then signoff/pending
 
-`make sizing` reruns the full derivation of the sizes from the kit's model card
-and rewrites `sizing/sram11t.sizes` and the two generated netlists.
+`make sizing` reruns both sweeps from the kit's model card and rewrites the
+sizes files, the sweep tables and the four generated netlists of both cells.
 `.ci/run` installs what the build uses and calls `make test`.
 
 ## Tools
@@ -130,7 +208,7 @@ while that list holds a row.
 
 | folder | contents |
 |---|---|
-| sizing/ | size_cell.tcl, its inputs and the sizes file |
+| sizing/ | size_cell.tcl, its inputs, and the sizes file and sweep table of each cell |
 | cells/ | leaf cell scripts (Magic Tcl) and schematics |
 | benches/ | the bitcell benches (Tcl), lib.tcl and butterfly.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
