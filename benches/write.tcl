@@ -180,12 +180,13 @@ proc state_end {rows} {
 }
 
 # The fine search runs from the last coarse row on the old state down to
-# fine_steps coarse steps below it, from that row's nodes, and decides where
-# the old state ends. Near its end the old state can move by more than a
-# jump in one coarse step, so the coarse sweep can take a steep stretch for
-# the jump: the 6T peer's write 0 at ss 125 C moved 0.15 and 0.17 V in the
-# two coarse steps above its end. The fine sweep must start on the coarse
-# row's state and end inside its own window.
+# fine_steps coarse steps below it, from that row's nodes, and must start on
+# that row's state. Its end must lie within one coarse step of the coarse
+# one, unless the coarse rows under the coarse end still lie on the state
+# that the fine search follows: near its end the old state can move by more
+# than a jump in one coarse step, and the coarse sweep then takes that steep
+# stretch for the jump (the 6T peer's write 0 at ss 125 C moved 0.15 and
+# 0.17 V in the two coarse steps above its end).
 proc fine_window {last} {
     return [format %.3f [expr {[lindex $last 0] - $::fine_steps * $::coarse_step}]]
 }
@@ -197,8 +198,29 @@ proc fine_start_matches {rows last} {
                   && abs([lindex $first 2] - [lindex $last 2]) <= $::same_state}]
 }
 
-proc fine_within {fine last} {
-    return [expr {$fine < [lindex $last 0] && $fine >= [fine_window $last] - 1e-9}]
+proc fine_within {fine coarse} {
+    return [expr {abs($fine - $coarse) <= $::coarse_step + 1e-9}]
+}
+
+# Whether every coarse row under the last one and above the fine end has a
+# fine row at its noise on the same state, and at least one such row exists
+proc coarse_followed {coarse_rows fine_rows last fine} {
+    set checked 0
+    foreach row $coarse_rows {
+        set noise [lindex $row 0]
+        if {$noise >= [lindex $last 0] - 1e-9 || $noise <= $fine} continue
+        set match ""
+        foreach candidate $fine_rows {
+            if {abs([lindex $candidate 0] - $noise) < 1e-9} {
+                set match $candidate
+            }
+        }
+        if {$match eq "" || ![fine_start_matches [list $match] $row]} {
+            return 0
+        }
+        incr checked
+    }
+    return [expr {$checked > 0}]
 }
 
 # wrdata of two vectors writes "sweep q sweep nq" on each line
@@ -697,7 +719,10 @@ proc write_butterfly {cell header vdd kind} {
             fail "${label}write butterfly: $values"
         }
         dict set geometric $write $values
-        if {[catch {noise_restore [read_rows ${prefix}noise_$write.txt] $write $vdd} restored]} {
+        if {[catch {read_rows ${prefix}noise_$write.txt} coarse_rows]} {
+            fail "${label}noise search: $coarse_rows"
+        }
+        if {[catch {noise_restore $coarse_rows $write $vdd} restored]} {
             fail "${label}noise search: $restored"
         }
 
@@ -721,11 +746,12 @@ proc write_butterfly {cell header vdd kind} {
                 fail "the fine noise search of ${label}write $write finds no end of the old state within [expr {$::fine_steps}] coarse steps under [lindex $last 0] V"
             }
             set restored [dict merge $end {capped 0 floor 0}]
-            if {![fine_within [dict get $restored noise] $last]} {
-                fail "the fine noise search of ${label}write $write ends at [format %.4f [dict get $restored noise]] V, outside its window under [lindex $last 0] V"
-            }
-            if {abs([dict get $restored noise] - $coarse) > $::coarse_step + 1e-9} {
-                puts "# ${label}write $write: the fine noise search ends at [format %.4f [dict get $restored noise]] V, the coarse one at [format %.4f $coarse] V"
+            set fine [dict get $restored noise]
+            if {![fine_within $fine $coarse]} {
+                if {![coarse_followed $coarse_rows $rows $last $fine]} {
+                    fail "the fine noise search of ${label}write $write ends at [format %.4f $fine] V, the coarse one at [format %.4f $coarse] V"
+                }
+                puts "# ${label}write $write: the fine noise search ends at [format %.4f $fine] V, the coarse one at [format %.4f $coarse] V on a steep stretch of the old state"
             }
         }
 

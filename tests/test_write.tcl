@@ -275,10 +275,18 @@ case noise_deck_one_copy {each noise deck holds one probe copy, of its own write
         [regexp {nodeset v\(q\)=0 v\(nq\)=1.8} $one] [regexp {nodeset v\(q\)=1.8 v\(nq\)=0} $zero]
 } -result {1 1 1 1}
 
-case fine_within_window {a fine end under the last coarse row and down to four coarse steps below it is kept, a little outside is refused} -body {
-    set last {0.69 0.4 1.5}
-    list [fine_within 0.6895 $last] [fine_within 0.65 $last] [fine_within 0.69 $last] [fine_within 0.6499 $last]
+case fine_within_step {a fine result one coarse step from the coarse one is kept, a little more is refused} -body {
+    list [fine_within 0.6985 0.6885] [fine_within 0.6785 0.6885] [fine_within 0.6986 0.6885] [fine_within 0.6784 0.6885]
 } -result {1 1 0 0}
+
+case coarse_followed_rows {a coarse row under the last one must lie on the fine state at its noise, in either node, and one must exist} -body {
+    set last {0.59 0.36 0.37}
+    set fine_rows {{0.59 0.36 0.37} {0.58 0.30 0.52} {0.57 0.23 0.70} {0.565 0.21 0.78} {0.564 0.0 1.77}}
+    list [coarse_followed {{0.59 0.36 0.37} {0.58 0.305 0.52} {0.57 0.23 0.709} {0.56 0.0 1.77}} $fine_rows $last 0.5645] \
+        [coarse_followed {{0.59 0.36 0.37} {0.58 0.30 0.52} {0.57 0.0 1.77}} $fine_rows $last 0.5645] \
+        [coarse_followed {{0.59 0.36 0.37} {0.58 0.30 0.531} {0.57 0.23 0.70}} $fine_rows $last 0.5645] \
+        [coarse_followed {{0.59 0.36 0.37} {0.58 0.30 0.52}} $fine_rows $last 0.585]
+} -result {1 0 0 0}
 
 case fine_start_state {the fine sweep must start on the last coarse row's state, within 10 mV on each node, at its noise} -body {
     set last {0.69 0.4 1.5}
@@ -296,17 +304,18 @@ case fine_start_state {the fine sweep must start on the last coarse row's state,
 # 0.58 V, which the coarse sweep reads as the jump; the fine sweep follows
 # each state down to its real jump, where the write butterfly's geometry
 # puts it too (564.8 and 567.5 mV).
-case peer_steep_end {a fine end up to two coarse steps under a coarse jump that was a steep stretch is kept, for either write} -body {
+case peer_steep_end {a fine end more than a coarse step under a coarse jump is kept where the coarse rows below lie on the fine state, for either write} -body {
     set result {}
     foreach write {one zero} {
         set coarse [noise_restore [read_rows [file join $cases peer_ss_125_noise_$write.txt]] $write 1.8]
         set rows [read_rows [file join $cases peer_ss_125_fine_$write.txt]]
         set fine [state_end $rows]
         lappend result [format %.4f [dict get $coarse noise]] [format %.4f [dict get $fine noise]] \
-            [fine_start_matches $rows [dict get $coarse last]] [fine_within [dict get $fine noise] [dict get $coarse last]]
+            [fine_start_matches $rows [dict get $coarse last]] [fine_within [dict get $fine noise] [dict get $coarse noise]] \
+            [coarse_followed [read_rows [file join $cases peer_ss_125_noise_$write.txt]] $rows [dict get $coarse last] [dict get $fine noise]]
     }
     return $result
-} -result {0.5750 0.5635 1 1 0.5850 0.5655 1 1}
+} -result {0.5750 0.5635 1 0 1 0.5850 0.5655 1 0 1}
 
 case curves_loop_broken {each curve copy drives one inverter's gates from force and leaves both storage nodes free} -body {
     set text [curves_deck sram6t_unit header.spice 1.8 library]
