@@ -18,19 +18,25 @@ endef
 
 SIZES = sizing/sram11t.sizes
 NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice cells/sram6t_cell.spice cells/sram6t_unit.spice
+PERIPHERY = sram_precharge sram_sense sram_write_driver sram_wl_gate sram_write_pulse
+PERIPHERY_NETLISTS = $(PERIPHERY:%=cells/%.spice)
 LAYOUT_LIB = cells/layout.tcl $(SIZES)
 LAYOUT_LIB_6T = cells/layout.tcl sizing/sram6t.sizes
 GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds \
-	build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds build/gds/sram6t_unit.gds
+	build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds build/gds/sram6t_unit.gds \
+	$(PERIPHERY:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts sizing test clean
 
 all: netlists layouts
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(PERIPHERY_NETLISTS)
 
 $(NETLISTS) &: $(SIZES) sizing/sram6t.sizes sizing/size_cell.tcl
 	tclsh sizing/size_cell.tcl -netlist
+
+$(PERIPHERY_NETLISTS) &: sizing/periphery.sizes cells/periphery.tcl
+	tclsh cells/periphery.tcl
 
 layouts: $(GDS)
 
@@ -51,6 +57,12 @@ build/gds/sram6t_tap.gds: cells/sram6t_tap.tcl $(LAYOUT_LIB_6T)
 
 build/gds/sram6t_unit.gds: cells/sram6t_unit.tcl build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds $(LAYOUT_LIB_6T)
 	$(call magic_cell,sram6t_unit)
+
+# Column cells take their tracks from the drawn bitcell, the WL gate its row.
+LAYOUT_LIB_PERIPHERY = cells/layout.tcl cells/periphery.tcl sizing/periphery.sizes $(SIZES) build/gds/sram11t_cell.gds
+
+$(PERIPHERY:%=build/gds/%.gds): build/gds/%.gds: cells/%.tcl $(LAYOUT_LIB_PERIPHERY)
+	$(call magic_cell,$*)
 
 $(GDS): | build
 

@@ -566,3 +566,61 @@ proc draw_unit {unit cell tap cell_width} {
     }
     write_views $unit
 }
+
+# PERIPHERY
+# Column cells are as wide as the bitcell and carry its column lines on the
+# same metal2 tracks; the WL gate is as high as the bitcell's row and meets
+# its rails and word line.
+proc periphery_sizes {cell} {
+    global cells_dir
+    if {![llength [info commands read_periphery_sizes]]} {
+        uplevel #0 [list source [file join $cells_dir periphery.tcl]]
+    }
+    set all [read_periphery_sizes [file join [file dirname $cells_dir] sizing periphery.sizes]]
+    return [cell_sizes $all $cell]
+}
+
+# Tracks of BL NBL RBL LW RW as drawn in the bitcell, and the one free
+# track (DOUT), which lies between BL and LW.
+proc column_tracks {} {
+    global repo_dir rule
+    set tracks [dict create]
+    foreach item [read_ports sram11t_cell] {
+        lassign $item name layer x1 y1 x2 y2
+        if {$name in {BL NBL RBL LW RW}} {
+            dict set tracks $name [list $x1 $x2]
+        }
+    }
+    foreach name {BL NBL RBL LW RW} {
+        if {![dict exists $tracks $name]} {
+            error "sram11t_cell.ports has no $name"
+        }
+    }
+    set left [lindex [dict get $tracks BL] 1]
+    set right [lindex [dict get $tracks LW] 0]
+    if {$right - $left < 2 * $rule(m1_space) + $rule(m2_width) - 1e-6} {
+        error "no free metal2 track between BL and LW"
+    }
+    set x1 [floor5 [expr {($left + $right - $rule(m2_width)) / 2.0}]]
+    dict set tracks DOUT [list $x1 [expr {$x1 + $rule(m2_width)}]]
+    return $tracks
+}
+
+proc column_width {} {
+    global repo_dir
+    set fh [open [file join $repo_dir build mag sram11t_cell.size] r]
+    set size [string trim [read $fh]]
+    close $fh
+    return [lindex $size 0]
+}
+
+# Row lines, rails and n-well band of the bitcell's row
+proc row_frame {} {
+    global repo_dir sram11t_devices
+    set g [floorplan [read_sizes [file join $repo_dir sizing sram11t.sizes] $sram11t_devices]]
+    set frame [dict create]
+    foreach key {height vss_bottom vss_top wl_line rwl_line vdd_line nwell} {
+        dict set frame $key [dict get $g $key]
+    }
+    return $frame
+}
