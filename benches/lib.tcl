@@ -329,3 +329,77 @@ proc xcheck_ratio {margin flip} {
 proc figure {name value} {
     puts "$name = $value"
 }
+
+# PERIPHERY
+# The periphery benches load each cell as a 16-row, 16-column tile does, with
+# repeated extracted units (no m=).
+set rows 16
+
+proc periphery_ports {cell} {
+    global repo_dir
+    if {![info exists ::periphery]} {
+        uplevel #0 [list source [file join $repo_dir cells periphery.tcl]]
+    }
+    return [entry $::periphery $cell "unknown periphery cell"]
+}
+
+proc expected_ports {cell} {
+    if {[dict exists $::cells $cell]} {
+        return [dict get $::cells $cell ports]
+    }
+    return [dict get [periphery_ports $cell] ports]
+}
+
+# Every cell of the bench must be in the netlist with the port order meant
+proc check_subckts {text names} {
+    set lines [spice_lines $text]
+    foreach cell $names {
+        set start [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+$cell\\s"]
+        if {$start < 0} {
+            error "no subckt $cell in the netlist"
+        }
+        set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
+        if {[string toupper $ports] ne [expected_ports $cell]} {
+            error "subckt $cell has the ports '$ports', not [expected_ports $cell]"
+        }
+    }
+}
+
+proc prepare_periphery_bench {names} {
+    set context [bench_context]
+    cd [dict get $context dir]
+    if {[catch {check_subckts [read_text [dict get $context netlist]] $names} message]} {
+        fail $message
+    }
+    return $context
+}
+
+# One unit instance: ports from nodes, VDD on vdd and VSS on ground
+proc unit_line {name nodes} {
+    set words [list x$name]
+    foreach port [dict get $::cells sram11t_unit ports] {
+        switch $port {
+            VDD {lappend words vdd}
+            VSS {lappend words 0}
+            default {lappend words [dict get $nodes $port]}
+        }
+    }
+    lappend words sram11t_unit
+    return [join $words]
+}
+
+# Initial storage of a unit instance, for .ic or .nodeset
+proc stored {name q vdd} {
+    set high [expr {$q ? $vdd : 0}]
+    set low [expr {$q ? 0 : $vdd}]
+    return "v(x$name.q)=$high v(x$name.nq)=$low"
+}
+
+# A printed value in ps or mV with three decimals
+proc ps {seconds} {
+    return [format %.1f [expr {1e12 * $seconds}]]
+}
+
+proc mv {volts} {
+    return [format %.2f [expr {1e3 * $volts}]]
+}
