@@ -80,6 +80,7 @@ test: all
 	python3 tests/test_butterfly.py
 	tclsh tests/test_benches.tcl
 	tclsh tests/test_write.tcl
+	tclsh tests/test_periphery.tcl
 	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
 	echo "sign-off run: $$(( $$(date +%s) - start )) s"; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
