@@ -20,8 +20,11 @@ gives the library's answer, with the test or run that covers it.
      - serious
      - sram_sense has two inverters, so DOUT follows Q. The keeper gate is
        taken from the first inverter, which keeps the DOUT load off the keeper.
-     - Not built yet. The pattern bench will compare DOUT with the written D,
-       and the Verilog model will run the same vectors.
+     - Partly built. sram_sense is drawn with both inverters and the keeper
+       on the first one's output, and benches/sense.tcl reads a stored 0
+       through the extracted column to DOUT at every corner. Not built yet:
+       the pattern bench comparing DOUT with the written D, and the Verilog
+       model running the same vectors.
    * - 2
      - LW and RW are column lines, so a write cuts one footer in every
        unselected cell of the written column for as long as WE is high. A
@@ -33,9 +36,12 @@ gives the library's answer, with the test or run that covers it.
        disturb time. The disturb time is printed at every corner
        (halfselect_retention), and the datasheet gives the WE limit that
        follows from it.
-     - Not built yet. The disturb bench on sram11t_col16 at every corner, and
-       a col16 case that holds WE high for 2 us at ff 125 C and fs 125 C and
-       then reads back every row.
+     - Partly built. sram_write_pulse, sram_write_driver and sram_wl_gate are
+       drawn, and benches/write_path.tcl measures P at every corner with WE
+       held 6 ns: 2127.5 to 3621.3 ps (doc/protocol.rst). Not built yet:
+       the disturb bench on sram11t_col16, and a col16 case that holds WE
+       high for 2 us at ff 125 C and fs 125 C and then reads back every
+       row.
    * - 3
      - A write margin taken as the largest square between write-mode curves
        cannot fail. With the footer cut the rising node has no pull-down, the
@@ -183,8 +189,10 @@ gives the library's answer, with the test or run that covers it.
      - Not built yet. A timed characterisation of one corner.
 
 Of the parts these findings name, the library now has the sizing script, the
-leaf cells sram11t_cell and sram_tap, the unit sram11t_unit, and the DC and
-write benches of the unit with benches/butterfly.py. The unit is
+leaf cells sram11t_cell and sram_tap, the unit sram11t_unit, the DC and
+write benches of the unit with benches/butterfly.py, and the periphery
+cells sram_precharge, sram_sense, sram_write_driver, sram_wl_gate and
+sram_write_pulse with their benches. The unit and the periphery cells are
 signed off for drc (KLayout deck and Magic full rules), lvs and pex in every CI
 run, through ``signoff run signoff/sram11t.toml`` called from ``make test``.
 Every bench, cell, view and fault marked not built yet above is a row of
@@ -216,15 +224,19 @@ cell and its benches.
        the self-timed pulse P, D is stable throughout it, and a minimum WE low
        time re-arms P. The pattern bench, the Verilog model, the Liberty views
        and the datasheet use these limits.
-     - Not built yet (pending row library:cell:sram_write_driver and the
-       pattern bench).
+     - Partly built. The write_path bench writes with one WE pulse per
+       write, and write_timing measures the WE low time that re-arms P and
+       the setup and hold of D and WL at three corners; doc/protocol.rst
+       states the limits. Not built yet: the pattern bench, the Verilog
+       model, Liberty and the datasheet.
    * - Precharging RBL during a write makes the precharge fight the write
        driver, because the same PCB drives the BL and NBL pull-ups. Every
        column then draws static current while WE is high, and the low bit line
        stays above VSS.
      - sram_precharge pulls up RBL only, under PCB. BL and NBL are held at 1
        by the idle write driver.
-     - Not built yet (pending row library:cell:sram_precharge).
+     - Built. sram_precharge pulls up RBL only, and the write_path bench
+       writes with BL and NBL driven by the write driver alone.
    * - Magic extracts every p-tap as one substrate node, so a guard ring with
        no metal connection to VSS passes every check. A tap strap or a VSS
        rail cut off from the supply metal hides in the same way.
@@ -248,8 +260,10 @@ cell and its benches.
        (benches/dc_margin.tcl halfselect) prints it with its noise-injection
        cross-check on the extracted unit at all eleven corners, judged by
        the own rows halfselect_snm (at least 200 mV) and halfselect_xcheck
-       in signoff/sram11t.toml. sram_write_pulse and sram_wl_gate are not
-       drawn yet (pending rows).
+       in signoff/sram11t.toml. sram_write_pulse and sram_wl_gate are drawn,
+       and the write_path bench holds the cells' word line inside the
+       window that the driver holds the written lines at every corner (own
+       rows write_wlc_lead and write_wlc_lag).
    * - 5: Liberty from separate transient runs costs about 36 core-hours
        over 11 corners.
      - One ngspice process a corner with alter on sources and loads.

@@ -17,7 +17,9 @@ and measured beside it under the same rules.
 | bitcell benches | hold, hold_published, read, halfselect, write, ncurve, leak and retention on the extracted unit at all eleven corners, read and write over 40 mismatch samples |
 | sram6t_cell, sram6t_tap, sram6t_unit | the 6T peer, drawn in Magic Tcl (`cells/sram6t_cell.tcl`, the strap from the same procedure as sram_tap), sizes from `sizing/sram6t.sizes`; drc and pex of the strap and the unit and lvs of the unit in every CI run |
 | 6T benches | hold_6t, read_6t, write_6t and leak_6t on the extracted sram6t_unit at all eleven corners |
-| periphery, tiles, views | not built yet; each is a row of `signoff/pending` |
+| sram_precharge, sram_sense, sram_write_driver, sram_wl_gate, sram_write_pulse | drawn in Magic Tcl (`cells/<cell>.tcl`), sizes from `sizing/periphery.sizes`, schematics written by `cells/periphery.tcl`; drc, lvs and pex in every CI run |
+| periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at three |
+| dummies, ring, tiles, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
@@ -184,6 +186,57 @@ For context only, the paper's table 12 gives at 45 nm and 1 V a hold SNM of
 its 11T cell, a write noise margin of 370 and 450 mV, and 2.42 times the 6T
 cell's area for the 11T cell.
 
+## Periphery
+
+The periphery cells make one write pulse P per row write and a precharged,
+single-ended read. doc/protocol.rst gives the write and read protocol that
+follows from the measured P, and the own rows that hold it.
+
+| cell | ports | drawn size (um) |
+|---|---|---|
+| sram_precharge | RBL PCB VDD VSS | 3.150 x 1.635 |
+| sram_sense | RBL DOUT VDD VSS | 3.150 x 3.475 |
+| sram_write_driver | D P BL NBL LW RW VDD VSS | 3.150 x 7.750 |
+| sram_wl_gate | WL P WLC VDD VSS | 2.755 x 5.330 |
+| sram_write_pulse | WE P VDD VSS | 16.535 x 4.130 |
+
+The column cells (precharge, sense, driver) are exactly as wide as
+sram11t_cell and stack under a column with the VSS rail on the bottom edge
+and the VDD rail and n-well on the top edge, so that the tiler can flip
+alternate cells. Each carries metal2 only on the column tracks that it
+owns: RBL in the precharge and from the top edge down in the sense, DOUT
+on the free track between BL and LW from the sense down, BL, NBL, LW and RW
+from the driver up, and D on the RBL track from the driver's bottom edge.
+The tiler draws the other column lines through. The WL gate is exactly a
+row high, with the row's rails, VDD line and n-well band, its WLC on the
+row's WL track at the right edge, P on metal2 over its full height and the
+RWL track left free. The write pulse generator's P leaves on metal2 at its
+top and right edges.
+
+The periphery sizes are set by hand against the benches. With the first
+sizes (driver pull-ups 0.84 um, WL gate output 1.00 um nfet and 1.60 um
+pfet) the cells' word line fell within 1 ps of the driver releasing the
+written lines at tt 27 C (write_path with the extracted WL gate and a
+schematic driver). The driver's pull-ups are now 0.42 um, so that it
+asserts fast and releases slowly, and the WL gate's output is a 1.50 um
+nfet and a 0.84 um pfet, so that the word line rises slowly and falls
+fast. The sizes file says which bench figure each size serves.
+
+Worst corners from `signoff sim` of the four benches at commit f02b929 on
+2026-12-25 (loads of 16 extracted units on the loaded column and row):
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| write_pulse_width | at least 1000 ps | 2127.5 ps | ff_m40 |
+| write_pulse_disturb | at most 17900 ps | 3621.3 ps | ss_125 |
+| write_window | at least 1000 ps | 2006.6 ps | ff_m40 |
+| write_wlc_lead, write_wlc_lag | at least 0 ps | 46.6 ps, 115.3 ps | fs_125 |
+| write_path_errors | 0 | 0 | every corner |
+| sense_keeper_hold | at least 10 | 30804 | sf_125 |
+| sense_stack_keeper | at least 2 | 3.881 | fs_125 |
+| sense_hold_margin | at least 0 mV | 773.03 mV | fs_125 |
+| precharge_restore | at most 1500 ps | 580.6 ps | ss_m40 |
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -209,8 +262,8 @@ while that list holds a row.
 | folder | contents |
 |---|---|
 | sizing/ | size_cell.tcl, its inputs, and the sizes file and sweep table of each cell |
-| cells/ | leaf cell scripts (Magic Tcl) and schematics |
-| benches/ | the bitcell benches (Tcl), lib.tcl and butterfly.py |
+| cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl |
+| benches/ | the bitcell and periphery benches (Tcl), lib.tcl and butterfly.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
 | tests/ | own tests; faults/ holds planted faults |
-| doc/ | design_review.rst, signalling.rst |
+| doc/ | design_review.rst, signalling.rst, protocol.rst |
