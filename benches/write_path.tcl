@@ -113,9 +113,10 @@ echo \"target cell \$&q_one \$&nq_one \$&q_zero \$&nq_zero\"
     }
     for {set column 1} {$column < $rows} {incr column} {
         append text "meas tran q_row find v(xr$column.q) at=13n
-let first = q_row - v(xr$column.nq)\[0\]
+meas tran nq_row find v(xr$column.nq) at=13n
+let row_one = q_row - nq_row
 let row_end = v(xr$column.q)\[last\] - v(xr$column.nq)\[last\]
-echo \"row $column \$&q_row \$&row_end\"
+echo \"row $column \$&row_one \$&row_end\"
 "
     }
     append text "destroy all\n"
@@ -132,7 +133,6 @@ proc rearm_control {vdd} {
     set first 2e-9
     set text "let rearm_low = 0
 let rearm_high = 6e-9
-let rearm_width = 0
 "
     set trial 0
     foreach value [concat high [lrepeat $steps middle]] {
@@ -158,9 +158,7 @@ let ratio = width_second\[last\] / width_first\[last\]
 let low_time = gap + $edge
 echo \"rearm $trial \$&low_time \$&ratio\"
 "
-        if {$value eq "high"} {
-            append text "let rearm_width = width_first\[last\]\n"
-        } else {
+        if {$value eq "middle"} {
             append text "if ratio ge $rearmed
   let rearm_high = gap
 else
@@ -305,9 +303,9 @@ proc write_errors {output vdd} {
     }
     set seen 0
     foreach words [lines_of $output row] {
-        lassign $words column q_row row_end
+        lassign $words column row_one row_end
         incr seen
-        if {[number $q_row "row $column"] < 0.8 * $vdd || [number $row_end "row $column"] > -0.8 * $vdd} {
+        if {[number $row_one "row $column"] < 0.8 * $vdd || [number $row_end "row $column"] > -0.8 * $vdd} {
             lappend errors "column $column of the row did not take both writes"
         }
     }
