@@ -50,8 +50,9 @@ proc keeper_probe {text} {
 }
 
 # Figures from the three runs. Each run's own checks come first: the
-# currents at the points meant and positive, the trip off the rails, the
-# read cell still storing 1 in the hold run, and DOUT high before the read.
+# currents at the points meant and positive, the trip off the rails, every
+# cell still storing its data and DOUT high in the hold run, and DOUT high
+# before the read.
 proc sense_figures {dc hold timing vdd} {
     dict with dc {}
     dict with hold {}
@@ -67,6 +68,12 @@ proc sense_figures {dc hold timing vdd} {
     }
     if {$q_held < 0.8 * $vdd} {
         error "the read cell lost Q = 1 in the hold run (Q - NQ = $q_held V)"
+    }
+    if {$leaking < 0.8 * $vdd} {
+        error "a leaking cell lost Q = 0 in the hold run (NQ - Q = $leaking V)"
+    }
+    if {$dout_held < 0.9 * $vdd} {
+        error "DOUT fell to [mv $dout_held] mV in the hold run, where the read cell stores 1"
     }
     if {$dout_before < 0.9 * $vdd} {
         error "DOUT was [mv $dout_before] mV before the read, not high after the precharge"
@@ -187,13 +194,24 @@ let rbl_held = v(rbl)
 let dout_held = v(dout)
 let q_held = v(xs0.q) - v(xs0.nq)
 print rbl_held dout_held q_held
-.endc
+"
+    set names {rbl_held dout_held q_held}
+    for {set row 0} {$row < $leaking} {incr row} {
+        append deck "let leaking_$row = v(xl$row.nq) - v(xl$row.q)\nprint leaking_$row\n"
+        lappend names leaking_$row
+    }
+    append deck ".endc
 .end
 "
     write_text sense_hold.sp $deck
     set output [run_ngspice sense_hold.sp]
-    if {[catch {parse_values $output {rbl_held dout_held q_held}} hold]} {
+    if {[catch {parse_values $output $names} hold]} {
         fail $hold
+    }
+    set lowest [tcl::mathfunc::min {*}[lmap name [lrange $names 3 end] {dict get $hold $name}]]
+    dict set hold leaking $lowest
+    foreach name [lrange $names 3 end] {
+        dict unset hold $name
     }
 
     # Delay: the selected cell stores Q = 0 and the others Q = 1. RBL is

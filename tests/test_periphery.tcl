@@ -228,7 +228,7 @@ case search_missing {a search with no found line fails} -body {
 # SENSE
 proc sense_inputs {args} {
     set dc [dict create trip 0.9 keeper 1e-5 selected 6e-5 leak 1e-10 rbl_low 0.9 rbl_high 1.8]
-    set hold [dict create rbl_held 1.7 dout_held 1.8 q_held 1.8]
+    set hold [dict create rbl_held 1.7 dout_held 1.8 q_held 1.8 leaking 1.8]
     set timing [dict create delay 2e-10 rbl_half 5e-10 dout_before 1.8]
     foreach {name value} $args {
         foreach table {dc hold timing} {
@@ -272,6 +272,14 @@ case sense_cell_lost {a read cell that lost Q = 1 in the hold run fails} -body {
 case sense_cell_kept {a read cell just above 0.8 VDD in the hold run passes} -body {
     fails {sense_figures {*}[sense_inputs q_held 1.441]}
 } -result {no error}
+
+case sense_leaking_lost {a leaking cell just under 0.8 VDD in the hold run fails} -body {
+    fails {sense_figures {*}[sense_inputs leaking 1.439]}
+} -result error
+
+case sense_dout_held_low {DOUT just under 0.9 VDD in the hold run fails} -body {
+    fails {sense_figures {*}[sense_inputs dout_held 1.619]}
+} -result error
 
 case sense_dout_low {DOUT just under 0.9 VDD before the read fails} -body {
     fails {sense_figures {*}[sense_inputs dout_before 1.619]}
