@@ -395,7 +395,7 @@ proc stored {name q vdd} {
     return "v(x$name.q)=$high v(x$name.nq)=$low"
 }
 
-# A printed value in ps or mV with three decimals
+# Printed values in ps and mV
 proc ps {seconds} {
     return [format %.1f [expr {1e12 * $seconds}]]
 }
