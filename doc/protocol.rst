@@ -5,9 +5,9 @@ The periphery turns the bitcells into a memory with one write pulse per row
 write and a precharged single-ended read. Every figure below is a worst case
 over the corners at which its bench runs, on the extracted cells with the
 loads of a 16 x 16 tile (16 extracted sram11t_unit instances on each loaded
-column and row). They come from ``signoff sim`` of the benches write_path,
-write_timing, sense and precharge at commit f02b929 on 2026-12-25 (the same
-cells and bench code as the sign-off run of that day's ``make test``).
+column and row). They come from the sign-off run of ``make test`` in a clean
+clone at commit 62a27ac on 2026-12-25 (its spec/values.csv), whose figures of
+these benches equal those of ``signoff sim`` at commit f02b929.
 
 Periphery cells
 ---------------

@@ -222,8 +222,9 @@ asserts fast and releases slowly, and the WL gate's output is a 1.50 um
 nfet and a 0.84 um pfet, so that the word line rises slowly and falls
 fast. The sizes file says which bench figure each size serves.
 
-Worst corners from `signoff sim` of the four benches at commit f02b929 on
-2026-12-25 (loads of 16 extracted units on the loaded column and row):
+Worst corners from the sign-off run of `make test` in a clean clone at
+commit 62a27ac on 2026-12-25 (spec/values.csv of that run; loads of 16
+extracted units on the loaded column and row):
 
 | row | limit | worst | corner |
 |---|---|---|---|
