@@ -147,6 +147,7 @@ twice the keeper, RBL held above the trip point, and the restore within
 1.5 ns. The setup, hold and re-arm searches cost about 35 transients of the
 loaded tile each, so they run at tt_27, ff_m40 and ss_125 only, as printed
 rows. ``tests/test_periphery.tcl`` compares P's width with the delay
-chain's measured gate delays, the keeper ratios and the trip point with
-single kit devices, and the restore time with C dV / I at one corner each.
-The searches and the sense delay have no second method yet.
+chain's measured gate delays, the keeper ratios, the trip point and the
+sense delay with single kit devices, and the restore time with C dV / I at
+one corner each. The setup, hold and re-arm searches have no second method
+yet.

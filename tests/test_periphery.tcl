@@ -97,6 +97,16 @@ proc run_bench {folder corner temp bench args} {
     return [exec env {*}$environment tclsh [file join $::repo benches $bench.tcl] {*}$args 2>@1]
 }
 
+# One sense bench run at ff 125 C serves every second method of the sense
+set sense_run {}
+proc sense_ff_125 {} {
+    if {$::sense_run eq ""} {
+        set folder [corner_folder ff_125 {sram_sense sram_precharge sram11t_unit}]
+        set ::sense_run [list $folder [run_bench $folder ff_125 125 sense]]
+    }
+    return $::sense_run
+}
+
 proc deck_values {folder name deck names} {
     set path [file join $folder $name.sp]
     write_text $path $deck
@@ -335,8 +345,7 @@ case cell_missing {a cell missing from the netlist fails} -body {
 # trip point, and one unselected stack at RBL = VDD, times 15. NM5 gets the
 # drain junction drawn on RBL, whose leakage is part of the stack's.
 case keeper_ratios_against_devices {keeper ratios within 30 % of single-device currents at ff_125} -body {
-    set folder [corner_folder ff_125 {sram_sense sram_precharge sram11t_unit}]
-    set output [run_bench $folder ff_125 125 sense]
+    lassign [sense_ff_125] folder output
     set figures [parse_values $output {trip_mv keeper_leak_ratio stack_keeper_ratio}]
     set trip [expr {[dict get $figures trip_mv] / 1e3}]
     lassign [periphery_size sram_sense MK] kw kl
@@ -386,8 +395,7 @@ print keeper selected leak
 # inverter's nfet and pfet, each with drain and gate on that level, carry
 # the same current.
 case trip_against_devices {trip point within 3 % of the single-device balance at ff_125} -body {
-    set folder [corner_folder ff_125 {sram_sense sram_precharge sram11t_unit}]
-    set output [run_bench $folder ff_125 125 sense]
+    lassign [sense_ff_125] folder output
     set trip [expr {[dict get [parse_values $output {trip_mv}] trip_mv] / 1e3}]
     lassign [periphery_size sram_sense MN1] nw nl
     lassign [periphery_size sram_sense MP1] pw pl
@@ -412,6 +420,41 @@ print balanced
     set balanced [dict get [deck_values $folder balance $deck {balanced}] balanced]
     puts "    trip: bench [format %.4f $trip] V, devices [format %.4f $balanced] V"
     within $trip $balanced 0.03
+} -result 1
+
+# The sense delay against the two inverters and the keeper as single kit
+# devices, with RBL falling as a ramp that passes VDD/2 at the bench's
+# printed RBL time after RWL rises. The stack slows near the trip, where the
+# keeper fights it, so the ramp is a little steep.
+case sense_delay_against_devices {sense delay within 30 % of single devices on a ramp at ff_125} -body {
+    lassign [sense_ff_125] folder output
+    set delay [expr {[dict get [parse_values $output {delay_ps}] delay_ps] * 1e-12}]
+    if {![regexp {RBL at VDD/2 ([0-9.]+) ps after RWL} $output -> half]} {
+        error "the sense bench printed no RBL time"
+    }
+    set deck "* sense delay from single devices
+.include [file join $folder header.spice]
+vvdd vdd 0 1.8
+vrbl rbl 0 pwl(0 1.8 1n 1.8 [expr {1e-9 + 2 * $half * 1e-12}] 0)
+"
+    foreach {device type drain gate source} {MN1 nfet x rbl 0 MP1 pfet x rbl vdd MN2 nfet dout x 0 MP2 pfet dout x vdd MK pfet rbl x vdd} {
+        lassign [periphery_size sram_sense $device] w l
+        set body [expr {$type eq "nfet" ? 0 : "vdd"}]
+        append deck "x$device $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$w l=$l\n"
+    }
+    append deck "cdout dout 0 5f
+.tran 1p 5n
+.control
+run
+meas tran m_delay trig v(rbl) val=0.9 fall=1 targ v(dout) val=0.9 fall=1
+let ramp_delay = m_delay
+print ramp_delay
+.endc
+.end
+"
+    set ramp [dict get [deck_values $folder ramp $deck {ramp_delay}] ramp_delay]
+    puts "    sense delay: bench [format %.1f [expr {1e12 * $delay}]] ps, devices on a ramp [format %.1f [expr {1e12 * $ramp}]] ps"
+    within $delay $ramp 0.3
 } -result 1
 
 # P's width against the chain's measured gate delay: one delay inverter
