@@ -109,6 +109,12 @@ array set rule {
     nwell_ndiff 0.34
     nwell_ntap 0.18
     edge_diff 0.135
+    edge_poly 0.105
+    edge_li 0.085
+    tap_licon 0.12
+    mcon_space 0.19
+    ptap_nwell 0.13
+    m2_via_v 0.03
     rail 0.30
     rail_mcon 0.10
     line 0.26

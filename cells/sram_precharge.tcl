@@ -8,10 +8,6 @@ set sizes [periphery_sizes sram_precharge]
 lassign [dict get $sizes MP] w l
 set width [column_width]
 set tracks [column_tracks]
-set ptap_nwell 0.13      ;# p-tap to n-well
-set tap_enclosure 0.12   ;# tap around licon, along x
-set edge_poly 0.105      ;# poly to a cell edge
-set mcon_space 0.19
 
 # The gate runs horizontally, so W lies along x and the height does not
 # grow with it.
@@ -19,7 +15,7 @@ set mcon_space 0.19
 # VERTICAL BANDS
 set ptap_y [expr {$rule(edge_diff) + $rule(licon_diff_end)}]
 set ptap_top [expr {$ptap_y + $rule(licon) + $rule(licon_diff_end)}]
-set nw0 [expr {$ptap_top + $ptap_nwell}]
+set nw0 [expr {$ptap_top + $rule(ptap_nwell)}]
 set yp0 [expr {$nw0 + $rule(nwell_pdiff)}]
 set drain_y [expr {$yp0 + $rule(licon_diff_end)}]
 set gate_y [expr {$drain_y + $rule(licon) + $rule(licon_gate)}]
@@ -36,7 +32,7 @@ set rail_mcon_y [expr {$height - $rule(rail_mcon) - $rule(mcon)}]
 set ntap_y [floor5 [expr {$height - $rule(nwell_ntap) - $rule(licon_diff_end) - $rule(licon)}]]
 
 # HORIZONTAL PLACES
-set pc_x [expr {$edge_poly + $rule(pad_h)}]
+set pc_x [expr {$rule(edge_poly) + $rule(pad_h)}]
 set x0 [expr {$pc_x + $rule(licon) + $rule(licon_poly_pdiff)}]
 set x1 [expr {$x0 + $w}]
 set pitch [expr {2 * $rule(licon)}]
@@ -49,8 +45,8 @@ for {set i 0} {$i < $count} {incr i} {
 }
 set last_x [lindex $contacts end]
 set ntap_x1 [expr {$x1 + $rule(diff_space)}]
-set ntap_cx [expr {$ntap_x1 + $tap_enclosure}]
-set ntap_x2 [expr {$ntap_cx + $rule(licon) + $tap_enclosure}]
+set ntap_cx [expr {$ntap_x1 + $rule(tap_licon)}]
+set ntap_x2 [expr {$ntap_cx + $rule(licon) + $rule(tap_licon)}]
 if {$ntap_x2 > $width - $rule(edge_diff) + 1e-6} {
     error "MP of width $w leaves no room for the n-tap in [fmt $width] um"
 }
@@ -65,8 +61,8 @@ rect metal1 0 [expr {$height - $rule(rail)}] $width $height
 rect metal1 0 $pcb0 $width $pcb1
 
 # P TAP
-rect psubstratepdiff [expr {$ptap_cx - $tap_enclosure}] $rule(edge_diff) \
-    [expr {$ptap_cx + $rule(licon) + $tap_enclosure}] $ptap_top
+rect psubstratepdiff [expr {$ptap_cx - $rule(tap_licon)}] $rule(edge_diff) \
+    [expr {$ptap_cx + $rule(licon) + $rule(tap_licon)}] $ptap_top
 rect psubstratepcontact $ptap_cx $ptap_y [expr {$ptap_cx + $rule(licon)}] [expr {$ptap_y + $rule(licon)}]
 rect locali [expr {$ptap_cx - $rule(li_ext)}] $rule(rail_mcon) \
     [expr {$ptap_cx + $rule(licon) + $rule(li_ext)}] [expr {$ptap_y + $rule(licon)}]
@@ -86,7 +82,7 @@ rect locali $li_x1 [expr {min($drain_y - $rule(li_ext), $drain_mcon_y)}] $li_x2 
 
 # The rail mcons take their own pitch, because the mcon spacing (0.19 um)
 # is wider than the licon spacing.
-set mcon_pitch [expr {$rule(mcon) + $mcon_space}]
+set mcon_pitch [expr {$rule(mcon) + $rule(mcon_space)}]
 set mcon_count [expr {int(floor(($last_x - $first_x) / $mcon_pitch + 1e-6)) + 1}]
 set mcon_x [floor5 [expr {$first_x + ($last_x - $first_x - ($mcon_count - 1) * $mcon_pitch) / 2.0}]]
 for {set i 0} {$i < $mcon_count} {incr i} {

@@ -31,10 +31,7 @@ set width [column_width]
 set tracks [column_tracks]
 set end [expr {$rule(licon_diff_end) + $rule(licon) + $rule(licon_gate)}]
 set cap $rule(poly_endcap)
-set poly_edge 0.105
-set m2_via_v 0.03
 set tap_h [expr {2 * $rule(licon_diff_end) + $rule(licon)}]
-set tap_licon 0.12 ;# tap enclosure of licon in one direction
 
 # FLOORPLAN
 # Bands, bottom to top: VSS rail with the p-tap, the n-strips, the gate
@@ -64,14 +61,14 @@ set p_top [expr {$yp0 + max($W(MP1), $W(MP2))}]
 set yk0 [expr {$p_top + $rule(diff_space)}]
 set k_top [expr {$yk0 + $W(MK)}]
 # The n-tap sits beside the keeper, above the first inverter's p-strip.
-set height [expr {max($k_top + max($rule(nwell_pdiff), $cap + $poly_edge), \
+set height [expr {max($k_top + max($rule(nwell_pdiff), $cap + $rule(edge_poly)), \
     $p_top + $rule(diff_space) + $tap_h + $rule(nwell_ntap))}]
 set height [snap5 $height]
 set rail_bottom [expr {$height - $rule(rail)}]
 
 set ntap_x1 [expr {$keeper_end + $rule(diff_space)}]
 set ntap_x2 [expr {$width - $rule(nwell_ntap)}]
-if {$right_end > $width - $margin || $ntap_x2 - $ntap_x1 < $rule(licon) + 2 * $tap_licon} {
+if {$right_end > $width - $margin || $ntap_x2 - $ntap_x1 < $rule(licon) + 2 * $rule(tap_licon)} {
     error "sram_sense does not fit in the column width $width"
 }
 
@@ -164,7 +161,7 @@ rect locali $dout_x [lindex $dout_n 0] [expr {$dout_x + $rule(licon)}] [lindex $
 set dout_mcon [floor5 [expr {$yn0 + ($W(MN2) - $rule(mcon)) / 2.0}]]
 set dout_via [floor5 [expr {$dout_mcon + ($rule(mcon) - $rule(via)) / 2.0}]]
 via_stack $dout_x $dout_mcon $dout1 $dout_via
-rect metal2 $dout1 0 $dout2 [expr {$dout_via + $rule(via) + $m2_via_v}]
+rect metal2 $dout1 0 $dout2 [expr {$dout_via + $rule(via) + $rule(m2_via_v)}]
 
 # RBL
 # The gate contact reaches the RBL track on li1 across the gate row. The
@@ -183,7 +180,7 @@ rect locali $rblk_x $keeper_mcon [expr {$rblk_x + $rule(licon)}] [lindex $rbl_k 
 rect viali $rblk_x $keeper_mcon [expr {$rblk_x + $rule(mcon)}] [expr {$keeper_mcon + $rule(mcon)}]
 rect metal1 [expr {$rblk_x - $rule(m1_mcon_h)}] [expr {min($keeper_mcon - $rule(m1_mcon_v), $keeper_via - $rule(m1_via_v))}] $rbl2 $m1_top
 rect m2contact $rbl1 $keeper_via $rbl2 [expr {$keeper_via + $rule(via)}]
-rect metal2 $rbl1 [expr {$gate_via - $m2_via_v}] $rbl2 $height
+rect metal2 $rbl1 [expr {$gate_via - $rule(m2_via_v)}] $rbl2 $height
 
 # PORTS
 set label_y [floor5 [expr {$height - 0.3}]]

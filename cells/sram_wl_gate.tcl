@@ -288,10 +288,9 @@ foreach column $columns {
 set tap_x1 $rule(edge_diff)
 set tap_x2 [expr {$width - $rule(edge_diff)}]
 set tap_edge [expr {$rule(rail_mcon) + $rule(licon) + $rule(licon_diff_end)}]
-set tap_licon 0.12
 proc ptap_contact {x y} {
-    global rule tap_x1 tap_x2 tap_licon
-    set cx [expr {min(max($x, $tap_x1 + $tap_licon), $tap_x2 - $tap_licon - $rule(licon))}]
+    global rule tap_x1 tap_x2
+    set cx [expr {min(max($x, $tap_x1 + $rule(tap_licon)), $tap_x2 - $rule(tap_licon) - $rule(licon))}]
     rect psubstratepcontact $cx $y [expr {$cx + $rule(licon)}] [expr {$y + $rule(licon)}]
     rect locali [expr {min($x, $cx - $rule(li_ext))}] $y [expr {max($x, $cx + $rule(li_ext)) + $rule(licon)}] [expr {$y + $rule(licon)}]
     rect viali $x $y [expr {$x + $rule(mcon)}] [expr {$y + $rule(mcon)}]
@@ -306,8 +305,8 @@ foreach x $vss_columns {
 # N TAP
 # butted on the left end of the p strip, and joined to its VDD contact on li1
 lassign [common $p_top PP PP] y1 y2
-set ntap_y [floor5 [expr {min(($y1 + $y2 - $rule(licon)) / 2.0, $y2 - $tap_licon - $rule(licon))}]]
-rect nsubstratendiff $ntap_x1 [expr {min($y1, $ntap_y - $tap_licon)}] $p_left $y2
+set ntap_y [floor5 [expr {min(($y1 + $y2 - $rule(licon)) / 2.0, $y2 - $rule(tap_licon) - $rule(licon))}]]
+rect nsubstratendiff $ntap_x1 [expr {min($y1, $ntap_y - $rule(tap_licon))}] $p_left $y2
 rect nsubstratencontact $ntap_contact $ntap_y [expr {$ntap_contact + $rule(licon)}] [expr {$ntap_y + $rule(licon)}]
 rect locali $ntap_contact [expr {$ntap_y - $rule(li_ext)}] $left_contact [expr {$ntap_y + $rule(licon) + $rule(li_ext)}]
 

@@ -17,10 +17,7 @@ set step_region [expr {$rule(sd_overhang) + $rule(poly_diff)}]
 set cap $rule(poly_endcap)
 set bar [tcl::mathfunc::min {*}[lmap device [dict keys $sizes] {set L($device)}]]
 set tap_top [expr {$rule(edge_diff) + 2 * $rule(licon_diff_end) + $rule(licon)}]
-set tap_end 0.12 ;# tap overlap of its licon in one direction
 set x_edge [expr {$width - $rule(edge_diff)}]
-set edge_poly 0.105
-set edge_li 0.085
 set x_well $rule(nwell_pdiff)
 set x_well_edge [expr {$width - $rule(nwell_pdiff)}]
 
@@ -196,7 +193,7 @@ if {[dict get $row r4 x1] > $x_well_edge + 1e-6} {
 # line and the contacts of the LW/NBL half
 set x_link [expr {min([contact_x r2 LW], [contact_x r3 VDD]) - 2 * $rule(li_space)}]
 set x_pleft [expr {$x_link - $rule(li_space) - $rule(licon)}]
-if {$x_pleft - $rule(pad_h) < $edge_poly || $x_pleft > $X(NP_BL) + $L(NP_BL) || $x_pleft > $X(PP_BL) + $L(PP_BL)} {
+if {$x_pleft - $rule(pad_h) < $rule(edge_poly) || $x_pleft > $X(NP_BL) + $L(NP_BL) || $x_pleft > $X(PP_BL) + $L(PP_BL)} {
     error "no room for the P contact of the left gate line"
 }
 if {$X(NP_BL) + $L(NP_BL) + $rule(poly_space) > $X(ND_BL) || $X(PP_BL) + $L(PP_BL) + $rule(poly_space) > $X(PD_BL)} {
@@ -206,7 +203,7 @@ if {$X(NP_BL) + $L(NP_BL) + $rule(poly_space) > $X(ND_BL) || $X(PP_BL) + $L(PP_B
 # VERTICAL BANDS
 # under the BL/RW stacks: P bar of the half, D contact of MNI and the p-tap
 # between them
-set y1 [expr {max($tap_top + $rule(diff_space), $edge_poly + $bar + $rule(poly_space) + $cap)}]
+set y1 [expr {max($tap_top + $rule(diff_space), $rule(edge_poly) + $bar + $rule(poly_space) + $cap)}]
 set mni_d_drop [expr {max($rule(licon_poly_diff), $rule(li_space) + $rule(li_ext) - [row_extent inv li_bottom]) + $rule(licon)}]
 set y_inv [expr {max($tap_top + $rule(diff_space), \
     $rule(rail) + $rule(m1_space) + $rule(m1_mcon_v) + $mni_d_drop)}]
@@ -268,7 +265,7 @@ set y4_top [expr {$y4 + [row_height r4]}]
 set pbar4 [expr {$y4_top + $cap + $rule(poly_space)}]
 set mpi_d_y [snap5 [expr {max($y4_top + $rule(licon_poly_pdiff), $y4 + [row_extent r4 li_top] + $rule(li_space) + $rule(li_ext))}]]
 set mpi_pad_top [expr {$mpi_d_y + $rule(mcon) + $rule(m1_mcon_v)}]
-set ntap_h [expr {2 * $tap_end + $rule(licon)}]
+set ntap_h [expr {2 * $rule(tap_licon) + $rule(licon)}]
 set height [expr {max($mpi_pad_top + $rule(m1_space) + $rule(rail), \
     $y4_top + $rule(diff_space) + $ntap_h + $rule(nwell_ntap))}]
 set height [snap5 $height]
@@ -330,12 +327,12 @@ proc contact_y {name net} {
 set x_mni [expr {[contact_x inv VSS] + $rule(licon) + $rule(li_space)}]
 set ptap_x1 [expr {$X(NP_RW) + $L(NP_RW) + $rule(poly_diff)}]
 set ptap_x2 [floor5 [expr {$x_mni - $rule(licon_poly_pdiff)}]]
-if {$ptap_x2 - $ptap_x1 < $rule(licon) + 2 * $tap_end - 1e-6} {
+if {$ptap_x2 - $ptap_x1 < $rule(licon) + 2 * $rule(tap_licon) - 1e-6} {
     error "no room for the p-tap under the VSS rail"
 }
 rect psubstratepdiff $ptap_x1 $rule(edge_diff) $ptap_x2 $tap_top
 set ptap_y [expr {$rule(edge_diff) + $rule(licon_diff_end)}]
-set ptap_x [expr {$ptap_x1 + $tap_end}]
+set ptap_x [expr {$ptap_x1 + $rule(tap_licon)}]
 rect psubstratepcontact $ptap_x $ptap_y [expr {$ptap_x + $rule(licon)}] [expr {$ptap_y + $rule(licon)}]
 rect locali [expr {$ptap_x - $rule(li_ext)}] $ptap_y [expr {[contact_x inv VSS] + $rule(licon)}] [expr {$ptap_y + $rule(licon)}]
 
@@ -413,9 +410,9 @@ rect locali $x_mpi [expr {$mpi_d_y - $rule(li_ext)}] [expr {$x_mpi + $rule(licon
 
 # N TAP
 # beside MPI's D pad at the right, under the VDD rail and clear of the well top
-set ntap_y [expr {$height - $rule(nwell_ntap) - $tap_end - $rule(licon)}]
+set ntap_y [expr {$height - $rule(nwell_ntap) - $rule(tap_licon) - $rule(licon)}]
 set ntap_x1 [expr {max($mpi_pad_right + $rule(poly_diff), $x_mpi + $rule(licon) + $rule(licon_poly_diff))}]
-rect nsubstratendiff $ntap_x1 [expr {$ntap_y - $tap_end}] $x_well_edge [expr {$ntap_y + $rule(licon) + $tap_end}]
+rect nsubstratendiff $ntap_x1 [expr {$ntap_y - $rule(tap_licon)}] $x_well_edge [expr {$ntap_y + $rule(licon) + $rule(tap_licon)}]
 set ntap_x [floor5 [expr {($ntap_x1 + $x_well_edge - $rule(licon)) / 2.0}]]
 rect nsubstratencontact $ntap_x $ntap_y [expr {$ntap_x + $rule(licon)}] [expr {$ntap_y + $rule(licon)}]
 
@@ -456,7 +453,7 @@ set r3_vdd [lmap contact [dict get $row r3 contacts] {
     lindex $contact 1
 }]
 set x_rise [expr {max([lindex $r3_vdd end], [contact_x r4 DN] + $rule(licon) + $rule(li_space))}]
-if {$x_rise + $rule(licon) > $width - $edge_li} {
+if {$x_rise + $rule(licon) > $width - $rule(edge_li)} {
     error "no room for the VDD rise beside MPI"
 }
 foreach x $r3_vdd {
