@@ -32,7 +32,7 @@ Periphery cells
    * - sram_write_driver
      - D P BL NBL LW RW VDD VSS
      - four NAND2 gates: LW = NBL = NAND(P, D), RW = BL = NAND(P, not D)
-     - 3.150 x 7.750
+     - 3.150 x 7.585
    * - sram_wl_gate
      - WL P WLC VDD VSS
      - WLC = WL AND P, the cells' word line

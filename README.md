@@ -196,7 +196,7 @@ follows from the measured P, and the own rows that hold it.
 |---|---|---|
 | sram_precharge | RBL PCB VDD VSS | 3.150 x 1.635 |
 | sram_sense | RBL DOUT VDD VSS | 3.150 x 3.475 |
-| sram_write_driver | D P BL NBL LW RW VDD VSS | 3.150 x 7.750 |
+| sram_write_driver | D P BL NBL LW RW VDD VSS | 3.150 x 7.585 |
 | sram_wl_gate | WL P WLC VDD VSS | 2.755 x 5.330 |
 | sram_write_pulse | WE P VDD VSS | 16.535 x 4.130 |
 
