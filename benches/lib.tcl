@@ -395,6 +395,26 @@ proc stored {name q vdd} {
     return "v(x$name.q)=$high v(x$name.nq)=$low"
 }
 
+# A column of units on RBL, every line idle and WL low: the unselected
+# rows l0, l1 ... store others on RWL low; the read cell s0, if read is
+# given, stores read on RWL at node rwl. Returns the instance lines and the
+# stored levels, for .ic or .nodeset.
+proc rbl_column {vdd others {read ""}} {
+    global rows
+    set count [expr {$read eq "" ? $rows : $rows - 1}]
+    set lines ""
+    set states {}
+    for {set row 0} {$row < $count} {incr row} {
+        append lines [unit_line l$row {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL 0}]\n
+        lappend states [stored l$row $others $vdd]
+    }
+    if {$read ne ""} {
+        append lines [unit_line s0 {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL rwl}]\n
+        lappend states [stored s0 $read $vdd]
+    }
+    return [list $lines [join $states]]
+}
+
 # Printed values in ps and mV
 proc ps {seconds} {
     return [format %.1f [expr {1e12 * $seconds}]]

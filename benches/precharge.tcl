@@ -11,7 +11,7 @@ set stop 6e-9
 # Every unit stores Q = 0, so its read driver is on and the unselected read
 # stacks leak against the precharge as much as they can.
 proc restore_deck {context} {
-    global rows edge start stop
+    global edge start stop
     set vdd [dict get $context vdd]
     set deck "* sram_precharge restore of RBL
 .include [dict get $context header]
@@ -22,12 +22,9 @@ xprecharge rbl pcb vdd 0 sram_precharge
 xsense rbl dout vdd 0 sram_sense
 cdout dout 0 5f
 "
-    set initial "v(rbl)=0"
-    for {set row 0} {$row < $rows} {incr row} {
-        append deck [unit_line u$row {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL 0}]\n
-        append initial " [stored u$row 0 $vdd]"
-    }
-    append deck ".ic $initial
+    lassign [rbl_column $vdd 0] units states
+    append deck $units
+    append deck ".ic v(rbl)=0 $states
 .tran 5p $stop
 .control
 set num_threads=1

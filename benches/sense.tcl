@@ -180,13 +180,9 @@ xprecharge rbl pcb vdd 0 sram_precharge
 xsense rbl dout vdd 0 sram_sense
 .option gmin=1e-15
 "
-    set nodeset "v(rbl)=$vdd [stored s0 1 $vdd]"
-    for {set row 0} {$row < $leaking} {incr row} {
-        append deck [unit_line l$row {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL 0}]\n
-        append nodeset " [stored l$row 0 $vdd]"
-    }
-    append deck [unit_line s0 {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL rwl}]\n
-    append deck ".nodeset $nodeset
+    lassign [rbl_column $vdd 0 1] units states
+    append deck $units
+    append deck ".nodeset v(rbl)=$vdd $states
 .control
 set num_threads=1
 op
@@ -229,13 +225,9 @@ xprecharge rbl pcb vdd 0 sram_precharge
 xsense rbl dout vdd 0 sram_sense
 cdout dout 0 $dout_load
 "
-    set initial "[stored s0 0 $vdd]"
-    for {set row 0} {$row < $leaking} {incr row} {
-        append deck [unit_line l$row {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL 0}]\n
-        append initial " [stored l$row 1 $vdd]"
-    }
-    append deck [unit_line s0 {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL rwl}]\n
-    append deck ".ic $initial
+    lassign [rbl_column $vdd 1 0] units states
+    append deck $units
+    append deck ".ic $states
 .tran 2p $stop
 .control
 set num_threads=1

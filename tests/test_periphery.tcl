@@ -512,12 +512,9 @@ xprecharge rbl pcb vdd 0 sram_precharge
 xsense rbl dout vdd 0 sram_sense
 cdout dout 0 5f
 "
-    set initial "v(rbl)=0"
-    for {set row 0} {$row < 16} {incr row} {
-        append deck [unit_line u$row {BL vdd NBL vdd RBL rbl LW vdd RW vdd WL 0 RWL 0}]\n
-        append initial " [stored u$row 0 1.8]"
-    }
-    append deck ".ic $initial
+    lassign [rbl_column 1.8 0] units states
+    append deck $units
+    append deck ".ic v(rbl)=0 $states
 .tran 5p 5n
 .control
 run
