@@ -17,12 +17,15 @@ define magic_cell
 endef
 
 SIZES = sizing/sram11t.sizes
-NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice cells/sram6t_cell.spice cells/sram6t_unit.spice
+NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice cells/sram_dummy_row.spice cells/sram_dummy_col.spice \
+	cells/sram6t_cell.spice cells/sram6t_unit.spice
 PERIPHERY = sram_precharge sram_sense sram_write_driver sram_wl_gate sram_write_pulse
 PERIPHERY_NETLISTS = $(PERIPHERY:%=cells/%.spice)
 LAYOUT_LIB = cells/layout.tcl $(SIZES)
 LAYOUT_LIB_6T = cells/layout.tcl sizing/sram6t.sizes
+BITCELL_LIB = cells/bitcell.tcl $(LAYOUT_LIB)
 GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds \
+	build/gds/sram_dummy_row.gds build/gds/sram_dummy_col.gds \
 	build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds build/gds/sram6t_unit.gds \
 	$(PERIPHERY:%=build/gds/%.gds)
 
@@ -40,8 +43,14 @@ $(PERIPHERY_NETLISTS) &: sizing/periphery.sizes cells/periphery.tcl
 
 layouts: $(GDS)
 
-build/gds/sram11t_cell.gds: cells/sram11t_cell.tcl $(LAYOUT_LIB)
+build/gds/sram11t_cell.gds: cells/sram11t_cell.tcl $(BITCELL_LIB)
 	$(call magic_cell,sram11t_cell)
+
+build/gds/sram_dummy_row.gds: cells/sram_dummy_row.tcl $(BITCELL_LIB)
+	$(call magic_cell,sram_dummy_row)
+
+build/gds/sram_dummy_col.gds: cells/sram_dummy_col.tcl $(BITCELL_LIB)
+	$(call magic_cell,sram_dummy_col)
 
 build/gds/sram_tap.gds: cells/sram_tap.tcl $(LAYOUT_LIB)
 	$(call magic_cell,sram_tap)

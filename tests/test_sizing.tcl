@@ -165,7 +165,7 @@ proc read_stack_deck {capacitance corner} {
 }
 
 
-set netlists {sram11t_cell.spice sram11t_unit.spice}
+set netlists {sram11t_cell.spice sram11t_unit.spice sram_dummy_col.spice sram_dummy_row.spice}
 
 # Other people work in the tree, so tcltest watches a folder of its own for stray files.
 ::tcltest::configure -tmpdir [new_folder]
@@ -267,7 +267,42 @@ case cell_netlists {-netlist writes the netlists of every cell, or of the cell t
     list [outcome [run_script [list -netlist -out [new_folder]]]] \
         [outcome [run_script [list -netlist -cell sram6t -out [new_folder]]]] \
         [outcome [run_script [list -netlist -cell sram11t -out [new_folder]]]]
-} -result {{pass sram11t_cell.spice sram11t_unit.spice sram6t_cell.spice sram6t_unit.spice} {pass sram6t_cell.spice sram6t_unit.spice} {pass sram11t_cell.spice sram11t_unit.spice}}
+} -result {{pass sram11t_cell.spice sram11t_unit.spice sram6t_cell.spice sram6t_unit.spice sram_dummy_col.spice sram_dummy_row.spice} {pass sram6t_cell.spice sram6t_unit.spice} {pass sram11t_cell.spice sram11t_unit.spice sram_dummy_col.spice sram_dummy_row.spice}}
+
+# Ports and devices of a written netlist, each device as drain gate source body and size
+proc subckt_of {path} {
+    set ports {}
+    set devices {}
+    foreach line [split [read_file $path] \n] {
+        regexp {^\.subckt \S+ (.*)$} $line -> ports
+        if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) \S+ (.*)$} $line -> name drain gate source body size]} {
+            dict set devices $name [list $drain $gate $source $body $size]
+        }
+    }
+    list $ports $devices
+}
+
+case dummy_netlists {the dummies get the bitcell's devices and sizes from the same sizes file, their own ports, and VSS on the gates of NA1, NA2, NM5 and NM6} -body {
+    set folder [new_folder]
+    set result [list [dict get [run_script [list -netlist -sizes [file join $cases width_1010.sizes] -out $folder]] code]]
+    lassign [subckt_of [file join $folder sram11t_cell.spice]] - cell
+    foreach dummy {sram_dummy_row sram_dummy_col} {
+        lassign [subckt_of [file join $folder $dummy.spice]] ports devices
+        set gates {}
+        set others_equal [expr {[dict keys $devices] eq [dict keys $cell]}]
+        dict for {name device} $devices {
+            set own [dict get $cell $name]
+            if {[lindex $device 1] ne [lindex $own 1]} {
+                lappend gates $name [lindex $device 1]
+            }
+            if {[lreplace $device 1 1] ne [lreplace $own 1 1]} {
+                set others_equal 0
+            }
+        }
+        lappend result $ports $gates $others_equal
+    }
+    set result
+} -result {0 {BL NBL RBL LW RW VDD VSS} {NA1 VSS NA2 VSS NM5 VSS NM6 VSS} 1 {BL NBL RBL LW RW WL RWL VDD VSS} {NA1 VSS NA2 VSS NM5 VSS NM6 VSS} 1}
 
 case peer_sizes_of_other_cell {an 11T sizes file given for sram6t is rejected} -body {
     outcome [run_script [list -netlist -cell sram6t -sizes [file join $cases width_0.42.sizes] -out [new_folder]]]

@@ -11,7 +11,7 @@ and measured beside it under the same rules.
 
 | block | state |
 |---|---|
-| sram11t_cell | drawn in Magic Tcl (`cells/sram11t_cell.tcl`), sizes from `sizing/sram11t.sizes` |
+| sram11t_cell | drawn in Magic Tcl (`cells/bitcell.tcl`, called by `cells/sram11t_cell.tcl`), sizes from `sizing/sram11t.sizes` |
 | sram_tap | drawn (`cells/sram_tap.tcl`): n-tap, p-taps, metal2 VDD and VSS straps |
 | sram11t_unit | one bitcell beside one tap strap; drc, lvs and pex in every CI run |
 | bitcell benches | hold, hold_published, read, halfselect, write, ncurve, leak and retention on the extracted unit at all eleven corners, read and write over 40 mismatch samples |
@@ -19,7 +19,8 @@ and measured beside it under the same rules.
 | 6T benches | hold_6t, read_6t, write_6t and leak_6t on the extracted sram6t_unit at all eleven corners |
 | sram_precharge, sram_sense, sram_write_driver, sram_wl_gate, sram_write_pulse | drawn in Magic Tcl (`cells/<cell>.tcl`), sizes from `sizing/periphery.sizes`, schematics written by `cells/periphery.tcl`; drc, lvs and pex in every CI run |
 | periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at three |
-| dummies, ring, tiles, views | not built yet; each is a row of `signoff/pending` |
+| sram_dummy_row, sram_dummy_col | drawn by the bitcell's procedure (`cells/bitcell.tcl`), schematics written by `sizing/size_cell.tcl -netlist`; not in `signoff/sram11t.toml` yet, so drc and lvs were run only by hand, on scratch units and blocks with sram_tap |
+| ring, tiles, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
@@ -103,6 +104,28 @@ the GDS, in which the p+ implant of the tap strap's p-taps reaches 0.125 um
 past the bottom and top row edges. sram6t_cell is 2.590 x 4.315 um (11.18
 um2), sram6t_tap 0.860 x 4.315 um and sram6t_unit 3.450 x 4.315 um (14.89
 um2) in pitch.
+
+## Edge dummies
+
+sram_dummy_row and sram_dummy_col are the bitcell, drawn by the same
+procedure (`draw_bitcell` in `cells/bitcell.tcl`) and exactly its size, with
+the same devices and sizes and the same column lines on the same metal2
+tracks. Both are tapless, like the bitcell.
+
+| cell | row lines | gates of NA1, NA2, NM5, NM6 | ports |
+|---|---|---|---|
+| sram_dummy_row | WL joined on metal1 to the bottom VSS rail, RWL to the top one | VSS, through the bitcell's own mcons to WL and RWL | BL NBL RBL LW RW VDD VSS |
+| sram_dummy_col | WL and RWL pass through on metal1 and touch no device | VSS: no mcon to WL or RWL; the li1 of the access gate contacts runs down to the bottom rail, that of the read pass gate contact up to the top rail | BL NBL RBL LW RW WL RWL VDD VSS |
+
+Their schematics, `cells/sram_dummy_row.spice` and
+`cells/sram_dummy_col.spice`, are written with the bitcell's netlists from
+the same device table and sizes file. Like the bitcell, a dummy alone fails
+drc (its n-well holds no tap) and lvs (its two VSS rails meet only in the
+tap strap), so each was checked by hand beside sram_tap with a scratch
+configuration of signoff (`--only drc,lvs`): one dummy beside the strap, a
+2 x 2 block of the dummy mirrored as a tile places it, and a 3 x 4 block of
+dummies and bitcells that abut in every x and y orientation. All six passed
+drc and lvs. No run of `signoff/sram11t.toml` checks them yet.
 
 ## Bitcell results
 
@@ -246,7 +269,8 @@ On a fresh machine, from the repository root:
     make test   # own tests, then signoff run signoff/sram11t.toml, then signoff/pending
 
 `make sizing` reruns both sweeps from the kit's model card and rewrites the
-sizes files, the sweep tables and the four generated netlists of both cells.
+sizes files, the sweep tables and the generated netlists of both cells and
+of the two dummies.
 `.ci/run` installs what the build uses and calls `make test`.
 
 ## Tools
