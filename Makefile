@@ -24,16 +24,20 @@ PERIPHERY_NETLISTS = $(PERIPHERY:%=cells/%.spice)
 LAYOUT_LIB = cells/layout.tcl $(SIZES)
 LAYOUT_LIB_6T = cells/layout.tcl sizing/sram6t.sizes
 BITCELL_LIB = cells/bitcell.tcl $(LAYOUT_LIB)
+RING = sram_ring sram_ring_corner
 GDS = build/gds/sram11t_cell.gds build/gds/sram_tap.gds build/gds/sram11t_unit.gds \
 	build/gds/sram_dummy_row.gds build/gds/sram_dummy_col.gds \
 	build/gds/sram6t_cell.gds build/gds/sram6t_tap.gds build/gds/sram6t_unit.gds \
-	$(PERIPHERY:%=build/gds/%.gds)
+	$(PERIPHERY:%=build/gds/%.gds) $(RING:%=build/gds/%.gds)
+TILES = sram11t_col16 sram11t_tile8 sram11t_tile16
+TILE_NETLISTS = $(TILES:%=tiles/%.spice)
+TILE_GDS = $(TILES:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts sizing test clean
+.PHONY: all netlists layouts tiles sizing test clean
 
-all: netlists layouts
+all: netlists layouts tiles
 
-netlists: $(NETLISTS) $(PERIPHERY_NETLISTS)
+netlists: $(NETLISTS) $(PERIPHERY_NETLISTS) $(TILE_NETLISTS)
 
 $(NETLISTS) &: $(SIZES) sizing/sram6t.sizes sizing/size_cell.tcl
 	tclsh sizing/size_cell.tcl -netlist
@@ -72,6 +76,24 @@ LAYOUT_LIB_PERIPHERY = cells/layout.tcl cells/periphery.tcl sizing/periphery.siz
 
 $(PERIPHERY:%=build/gds/%.gds): build/gds/%.gds: cells/%.tcl $(LAYOUT_LIB_PERIPHERY)
 	$(call magic_cell,$*)
+
+$(RING:%=build/gds/%.gds): build/gds/%.gds: cells/%.tcl cells/layout.tcl
+	$(call magic_cell,$*)
+
+# TILES
+# One Magic run tiles all three from the leaf cells' views in build/mag.
+$(TILE_NETLISTS) &: tiles/netlist.tcl tiles/constants.tcl $(NETLISTS) $(PERIPHERY_NETLISTS)
+	tclsh tiles/netlist.tcl
+
+tiles: $(TILE_GDS)
+
+$(TILE_GDS) &: tiles/tiler.tcl tiles/constants.tcl cells/layout.tcl $(GDS)
+	@rm -f $(TILE_GDS)
+	@echo "magic tiles/tiler.tcl"
+	@$(MAGIC) tiles/tiler.tcl </dev/null >build/tiles.log 2>&1; \
+	if grep -q 'Error' build/tiles.log; then tail -20 build/tiles.log; echo "tiler failed"; exit 1; fi; \
+	for tile in $(TILES); do test -s build/gds/$$tile.gds || { echo "tiler wrote no $$tile.gds"; exit 1; }; done
+	@grep -h '^sram11t_[a-z0-9]*:' build/tiles.log
 
 $(GDS): | build
 

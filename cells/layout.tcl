@@ -13,12 +13,18 @@ proc um {value} {
     return $rounded
 }
 
+# Every box is kept for the .boxes view, from which the tiler reads the
+# wells, rails and lines that meet a cell's edges.
+set drawn_boxes {}
+
 proc rect {layer x1 y1 x2 y2} {
+    global drawn_boxes
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer box $x1 $y1 $x2 $y2"
     }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+    lappend drawn_boxes [list $layer $x1 $y1 $x2 $y2]
 }
 
 set port_boxes {}
@@ -404,6 +410,7 @@ proc floorplan_6t {sizes} {
 # metal1 line that passes through, the VSS rails (each on the bottom or top
 # edge) and the VDD line.
 set tap_width 0.86
+array set strap_track {VSS {0.07 0.33} VDD {0.53 0.79}}   ;# metal2 straps, from the left edge
 
 proc row_edge {line height} {
     lassign $line y1 y2
@@ -435,11 +442,11 @@ proc strap_via {x1 x2 line height} {
 }
 
 proc tap_strap {row} {
-    global rule tap_width
+    global rule tap_width strap_track
     set height [dict get $row height]
     set width $tap_width
-    set vss_strap {0.07 0.33}
-    set vdd_strap {0.53 0.79}
+    set vss_strap $strap_track(VSS)
+    set vdd_strap $strap_track(VDD)
     set tap_x1 0.135
     set tap_x2 [expr {$width - 0.135}]
     set contact_x 0.345
@@ -519,7 +526,7 @@ proc tap_strap {row} {
 # old views go before the cell is opened.
 proc start_cell {cell} {
     global repo_dir
-    foreach ext {mag ports} {
+    foreach ext {mag ports boxes} {
         file delete -force $repo_dir/build/mag/$cell.$ext
     }
     file delete -force $repo_dir/build/gds/$cell.gds
@@ -529,7 +536,7 @@ proc start_cell {cell} {
 
 # The port boxes go beside the .mag, so that a parent can label them again.
 proc write_views {cell} {
-    global repo_dir port_boxes
+    global repo_dir port_boxes drawn_boxes
     file mkdir $repo_dir/build/mag $repo_dir/build/gds
     select top cell
     file delete -force $repo_dir/build/mag/$cell.mag
@@ -541,6 +548,11 @@ proc write_views {cell} {
     gds write $repo_dir/build/gds/$cell.gds
     set fh [open $repo_dir/build/mag/$cell.ports w]
     foreach item $port_boxes {
+        puts $fh $item
+    }
+    close $fh
+    set fh [open $repo_dir/build/mag/$cell.boxes w]
+    foreach item $drawn_boxes {
         puts $fh $item
     }
     close $fh
@@ -629,4 +641,24 @@ proc row_frame {} {
         dict set frame $key [dict get $g $key]
     }
     return $frame
+}
+
+# GUARD RING
+# A segment is a straight piece of the p+ guard ring, drawn along x, with
+# its band in the middle of the cell so that the far side of a tile needs no
+# mirroring; the tiler turns segments for the sides. Tap, li1 and metal1
+# reach the segment's ends so that abutted segments make one band.
+set ring_width 0.71
+set ring_length 0.72
+array set ring {
+    tap {0.15 0.56}
+    li {0.19 0.52}
+    metal {0.14 0.57}
+    contact 0.27
+}
+
+proc ring_contact {x y} {
+    global rule
+    rect psubstratepcontact $x $y [expr {$x + $rule(licon)}] [expr {$y + $rule(licon)}]
+    rect viali $x $y [expr {$x + $rule(mcon)}] [expr {$y + $rule(mcon)}]
 }

@@ -1,0 +1,3 @@
+* sram_ring: p+ guard ring tied to VSS, no devices
+.subckt sram_ring VSS
+.ends
