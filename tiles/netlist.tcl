@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# Writes the schematic of every tile of tiles/constants.tcl beside this script:
-#   tclsh tiles/netlist.tcl [-out FOLDER]
+# Writes the schematic of every tile of tiles/constants.tcl beside this script,
+# from the leaf cells' schematics in cells/:
+#   tclsh tiles/netlist.tcl [-out FOLDER] [-cells FOLDER]
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
 source [file join $repo tiles constants.tcl]
+set cells_folder [file join $repo cells]
 
 # The leaf subcircuits go into each tile's file, so that the tile's
 # schematic stands alone.
@@ -20,8 +22,8 @@ proc read_text {path} {
 }
 
 proc leaf_text {cell} {
-    global repo
-    set path [file join $repo cells $cell.spice]
+    global cells_folder
+    set path [file join $cells_folder $cell.spice]
     if {![file exists $path]} {
         error "$path is missing"
     }
@@ -93,15 +95,25 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach {option value} $argv {
         switch -- $option {
             -out {set out $value}
+            -cells {set cells_folder $value}
             default {
-                puts stderr "usage: tclsh tiles/netlist.tcl \[-out FOLDER\]"
+                puts stderr "usage: tclsh tiles/netlist.tcl \[-out FOLDER\] \[-cells FOLDER\]"
                 exit 2
             }
         }
     }
-    dict for {name spec} $tiles {
+    if {[catch {
+        set texts {}
+        dict for {name spec} $tiles {
+            dict set texts $name [tile_text $name [dict get $spec rows] [dict get $spec columns]]
+        }
+    } message]} {
+        puts stderr "netlist: $message"
+        exit 1
+    }
+    dict for {name text} $texts {
         set fh [open [file join $out $name.spice] w]
-        puts -nonewline $fh [tile_text $name [dict get $spec rows] [dict get $spec columns]]
+        puts -nonewline $fh $text
         close $fh
     }
 }
