@@ -4,6 +4,8 @@ endif
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF = signoff/sram11t.toml
+# Python with klayout.db, for the layout checks and their tests
+PYTHON_EXE ?= python3
 
 # A Tcl error leaves Magic at its prompt, which then reads end of file and
 # exits 0, so the log and the written GDS decide.
@@ -109,6 +111,8 @@ test: all
 	tclsh tests/test_sizing.tcl
 	tclsh tests/test_cell_dc.tcl
 	python3 tests/test_butterfly.py
+	$(PYTHON_EXE) tests/test_ring_taps.py
+	$(PYTHON_EXE) tests/test_geometry.py
 	tclsh tests/test_benches.tcl
 	tclsh tests/test_write.tcl
 	tclsh tests/test_periphery.tcl

@@ -20,6 +20,7 @@ and measured beside it under the same rules.
 | sram_precharge, sram_sense, sram_write_driver, sram_wl_gate, sram_write_pulse | drawn in Magic Tcl (`cells/<cell>.tcl`), sizes from `sizing/periphery.sizes`, schematics written by `cells/periphery.tcl`; drc, lvs and pex in every CI run |
 | periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at three |
 | sram_dummy_row, sram_dummy_col | drawn by the bitcell's procedure (`cells/bitcell.tcl`), schematics written by `sizing/size_cell.tcl -netlist`; not in `signoff/sram11t.toml` yet, so drc and lvs were run only by hand, on scratch units and blocks with sram_tap |
+| ring and tap check, geometry bench | `checks/ring_taps.py` (closed ring, VSS on metal, tap distance, strap columns) and `benches/geometry.py` (bitcell pitch area, tile area per bit), run with `$PYTHON_EXE`; tested on small text layouts (`tests/test_ring_taps.py`, `tests/test_geometry.py`), not yet run on a tile |
 | ring, tiles, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
@@ -288,7 +289,8 @@ while that list holds a row.
 |---|---|
 | sizing/ | size_cell.tcl, its inputs, and the sizes file and sweep table of each cell |
 | cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl |
-| benches/ | the bitcell and periphery benches (Tcl), lib.tcl and butterfly.py |
+| benches/ | the bitcell and periphery benches (Tcl), lib.tcl, butterfly.py and geometry.py |
+| checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
 | tests/ | own tests; faults/ holds planted faults |
 | doc/ | design_review.rst, signalling.rst, protocol.rst |
