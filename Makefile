@@ -111,6 +111,7 @@ test: all
 	tclsh tests/test_sizing.tcl
 	tclsh tests/test_cell_dc.tcl
 	python3 tests/test_butterfly.py
+	tclsh tests/test_tiles.tcl
 	$(PYTHON_EXE) tests/test_ring_taps.py
 	$(PYTHON_EXE) tests/test_geometry.py
 	tclsh tests/test_benches.tcl

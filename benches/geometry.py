@@ -1,37 +1,12 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "checks"))
+from tile_layout import LayoutError, match_netlist, read_tile  # noqa: E402
 
 BITCELL = "sram11t_cell"
-
-
-class GeometryError(Exception):
-    pass
-
-
-def read_tile(path):
-    if not os.path.isfile(path):
-        raise GeometryError("no such file")
-    name = os.path.splitext(os.path.basename(path))[0]
-    if not re.fullmatch(r"\w+", name):
-        raise GeometryError(f"'{name}' cannot name a top cell")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unknown error"
-        raise GeometryError(f"cannot read as GDS ({reason})") from None
-
-    top = layout.cell(name)
-    if top is None:
-        raise GeometryError(f"no cell named {name}")
-    if not top.is_top():
-        raise GeometryError(f"{name} is not a top cell")
-    return layout, top
+USAGE = "usage: geometry.py [--netlist FILE] GDS"
 
 
 def bitcell_boxes(top):
@@ -41,7 +16,7 @@ def bitcell_boxes(top):
             box = instance.cell.bbox()
             boxes += [box.transformed(trans) for trans in instance.cell_inst.each_cplx_trans()]
     if not boxes:
-        raise GeometryError(f"no {BITCELL} instance in the top cell")
+        raise LayoutError(f"no {BITCELL} instance in the top cell")
     return boxes
 
 
@@ -51,27 +26,33 @@ def pitches(boxes, dbu):
     lefts = sorted({box.left for box in boxes})
     bottoms = sorted({box.bottom for box in boxes})
     if len(lefts) < 2 or len(bottoms) < 2:
-        raise GeometryError(f"{BITCELL} instances stand at {len(lefts)} x and {len(bottoms)} y positions, "
+        raise LayoutError(f"{BITCELL} instances stand at {len(lefts)} x and {len(bottoms)} y positions, "
                             "and a pitch needs two of each")
     x_steps = [right - left for left, right in zip(lefts, lefts[1:])]
     y_steps = sorted({top - bottom for bottom, top in zip(bottoms, bottoms[1:])})
     if len(y_steps) > 1:
-        raise GeometryError(f"{BITCELL} rows are not evenly spaced "
+        raise LayoutError(f"{BITCELL} rows are not evenly spaced "
                             f"(steps of {y_steps[0] * dbu:.3f} to {y_steps[-1] * dbu:.3f} um)")
     return min(x_steps), y_steps[0]
 
 
 def main(argv):
+    netlist = None
+    if len(argv) == 3 and argv[0] == "--netlist":
+        netlist = argv[1]
+        argv = argv[2:]
     if len(argv) != 1 or argv[0].startswith("-"):
-        print("geometry: usage: geometry.py GDS", file=sys.stderr)
+        print(f"geometry: {USAGE}", file=sys.stderr)
         return 2
     path = argv[0]
 
     try:
         layout, top = read_tile(path)
+        if netlist is not None:
+            match_netlist(layout, top, netlist)
         boxes = bitcell_boxes(top)
         x_pitch, y_pitch = pitches(boxes, layout.dbu)
-    except GeometryError as error:
+    except LayoutError as error:
         print(f"geometry: {path}: {error}", file=sys.stderr)
         return 2
 

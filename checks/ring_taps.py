@@ -6,9 +6,11 @@ import sys
 
 import klayout.db as db
 
+from tile_layout import LayoutError, match_netlist, read_tile
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONSTANTS = os.path.join(ROOT, "tiles", "constants.tcl")
-USAGE = "usage: ring_taps.py [--constants FILE] GDS [GDS ...]"
+USAGE = "usage: ring_taps.py [--constants FILE] [--netlist FILE] GDS [GDS ...]"
 PREFIX = "sram11t_"
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -29,7 +31,7 @@ MARGIN_UM = 2.0
 SNAP_UM = 0.005
 
 
-class CheckError(Exception):
+class CheckError(LayoutError):
     pass
 
 
@@ -37,14 +39,14 @@ class CheckError(Exception):
 
 def parse_arguments(argv):
     paths = []
-    constants = CONSTANTS
+    options = {"--constants": CONSTANTS, "--netlist": None}
     index = 0
     while index < len(argv):
         argument = argv[index]
-        if argument == "--constants":
+        if argument in options:
             if index + 1 == len(argv):
-                raise CheckError(f"--constants needs a file ({USAGE})")
-            constants = argv[index + 1]
+                raise CheckError(f"{argument} needs a file ({USAGE})")
+            options[argument] = argv[index + 1]
             index += 2
             continue
         if argument.startswith("-"):
@@ -53,7 +55,7 @@ def parse_arguments(argv):
         index += 1
     if not paths:
         raise CheckError(f"no GDS given ({USAGE})")
-    return paths, constants
+    return paths, options["--constants"], options["--netlist"]
 
 
 def read_strap_pitch(path):
@@ -73,28 +75,6 @@ def read_strap_pitch(path):
     if not re.fullmatch(r"[1-9]\d*", values[0]):
         raise CheckError(f"{path}: strap_pitch '{values[0]}' is not a positive integer")
     return int(values[0])
-
-
-def read_tile(path):
-    if not os.path.isfile(path):
-        raise CheckError("no such file")
-    name = os.path.splitext(os.path.basename(path))[0]
-    if not re.fullmatch(r"\w+", name):
-        raise CheckError(f"'{name}' cannot name a top cell and its figures")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unknown error"
-        raise CheckError(f"cannot read as GDS ({reason})") from None
-
-    top = layout.cell(name)
-    if top is None:
-        raise CheckError(f"no cell named {name}")
-    if not top.is_top():
-        raise CheckError(f"{name} is not a top cell")
-    return layout, top
 
 
 def flat_regions(layout, top):
@@ -405,8 +385,10 @@ def strap_columns(top, strap_pitch, dbu):
 
 # TILE
 
-def check_tile(path, strap_pitch):
+def check_tile(path, strap_pitch, netlist):
     layout, top = read_tile(path)
+    if netlist is not None:
+        match_netlist(layout, top, netlist)
     dbu = layout.dbu
     tile = top.name[len(PREFIX):] if top.name.startswith(PREFIX) else top.name
 
@@ -434,9 +416,9 @@ def check_tile(path, strap_pitch):
 
 def main(argv):
     try:
-        paths, constants = parse_arguments(argv)
+        paths, constants, netlist = parse_arguments(argv)
         strap_pitch = read_strap_pitch(constants)
-    except CheckError as error:
+    except LayoutError as error:
         print(f"ring_taps: {error}", file=sys.stderr)
         return 2
 
@@ -444,8 +426,8 @@ def main(argv):
     status = 0
     for path in paths:
         try:
-            notes, figures = check_tile(path, strap_pitch)
-        except CheckError as error:
+            notes, figures = check_tile(path, strap_pitch, netlist)
+        except LayoutError as error:
             print(f"ring_taps: {path}: {error}", file=sys.stderr)
             status = 2
             continue

@@ -54,6 +54,22 @@ class Geometry(unittest.TestCase):
     def test_strap_gap_last(self):
         self.assertEqual(self.figures("strap_gap_last"), ["16.7895", "18.3174"])
 
+    # BUILT TILE
+    # Hand check of the bench on the tile that make builds: the bitcell's
+    # drawn width times height, and the tiler's drawn tile over 256 bits,
+    # whose GDS box may lack the last few nm of implant margin.
+    def test_built_tile16(self):
+        def size(cell):
+            with open(os.path.join(ROOT, "build", "mag", f"{cell}.size")) as handle:
+                width, height = (float(value) for value in handle.read().split())
+            return width * height
+
+        done = run(os.path.join(ROOT, "build", "gds", "sram11t_tile16.gds"))
+        self.assertEqual((done.returncode, done.stderr), (0, ""))
+        bitcell, per_bit = (float(line.split(" = ")[1]) for line in done.stdout.splitlines())
+        self.assertAlmostEqual(bitcell, size("sram11t_cell"), delta=1e-4)
+        self.assertLess(abs(per_bit / (size("sram11t_tile16") / 256) - 1), 1e-3)
+
     # REFUSED INPUT
 
     def test_uneven_rows(self):
@@ -76,6 +92,16 @@ class Geometry(unittest.TestCase):
 
     def test_gds_without_top_cell(self):
         self.refused(self.gds("tile_2x2", "sram11t_tile16"), "no cell named sram11t_tile16")
+
+    def test_netlist(self):
+        netlist = os.path.join(self.folder.name, "tile.spice")
+        for transistors, status in ((0, 0), (1, 2)):
+            with self.subTest(transistors=transistors):
+                with open(netlist, "w") as handle:
+                    handle.write(".subckt sram11t_tile_2x2\n"
+                                 + "X1 a b c VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n" * transistors + ".ends\n")
+                done = run("--netlist", netlist, self.gds("tile_2x2"))
+                self.assertEqual(done.returncode, status, done.stderr)
 
     def test_arguments(self):
         for arguments in ([], ["--area", self.gds("tile_2x2")], [self.gds("tile_2x2"), self.gds("one_row")]):

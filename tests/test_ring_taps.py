@@ -151,6 +151,44 @@ class RingTaps(unittest.TestCase):
         self.assertEqual(figures["straps_445_strap_pitch_misses"], "2")
         self.assertEqual(len([note for note in notes if "not 5" in note]), 2)
 
+    # EXTRACTED NETLIST
+
+    def netlist(self, name, transistors, ports="VSS", cell="sram11t_clean"):
+        lines = [f".subckt {cell}", f"+ {ports}"]
+        for index in range(transistors):
+            model = "sky130_fd_pr__pfet_01v8" if index % 3 else "sky130_fd_pr__nfet_01v8"
+            lines.append(f"X{index} a{index} b c VSS {model} w=0.42 l=0.15")
+        lines += ["C1 a0 VSS 1f", f".ends {cell}"]
+        return self.text_file(name, "\n".join(lines) + "\n")
+
+    def test_netlist_matches(self):
+        plain = check(self.gds("clean"))
+        done = check("--netlist", self.netlist("same.spice", 41), self.gds("clean"))
+        self.assertEqual((done.returncode, done.stderr, done.stdout), (0, "", plain.stdout))
+
+    def test_netlist_transistor_counts(self):
+        gds = self.gds("clean")
+        for count in (40, 42):
+            with self.subTest(transistors=count):
+                self.refused(["--netlist", self.netlist(f"count{count}.spice", count), gds],
+                             f"the layout holds 41 transistors and its extracted netlist")
+
+    def test_netlist_port_without_text(self):
+        self.refused(["--netlist", self.netlist("ports.spice", 41, "VSS VDD"), self.gds("clean")],
+                     "port VDD of the extracted netlist")
+
+    def test_netlist_without_tile(self):
+        self.refused(["--netlist", self.netlist("other.spice", 41, cell="sram11t_other"), self.gds("clean")],
+                     "has no .subckt sram11t_clean")
+
+    def test_netlist_missing(self):
+        self.refused(["--netlist", os.path.join(self.folder.name, "gone.spice"), self.gds("clean")],
+                     "cannot read")
+
+    def test_netlist_without_ends(self):
+        path = self.text_file("open.spice", ".subckt sram11t_clean VSS\nX1 a b c VSS sky130_fd_pr__nfet_01v8\n")
+        self.refused(["--netlist", path, self.gds("clean")], ".subckt sram11t_clean has no .ends")
+
     # COMMAND LINE
 
     def test_two_tiles(self):
@@ -202,6 +240,8 @@ class RingTaps(unittest.TestCase):
             self.refused([gds], "cannot read", constants=os.path.join(self.folder.name, "gone.tcl"))
         with self.subTest(constants="no file named"):
             self.refused([gds, "--constants"], "--constants needs a file", constants=None)
+        with self.subTest(netlist="no file named"):
+            self.refused([gds, "--netlist"], "--netlist needs a file")
 
 
 def measured_case(case, expected, notes):

@@ -155,7 +155,7 @@ proc track_at {track x0 width mirrored} {
 # TILE
 proc build_tile {name rows columns with_ring} {
     global size offset rule tap_width strap_track strap_pitch periphery_gap pulse_gap ring_gap \
-        ring_width ring_length port_boxes drawn_boxes
+        ring_width ring_length port_boxes drawn_boxes repo_dir
     set port_boxes {}
     set drawn_boxes {}
     set offset {0 0}
@@ -474,6 +474,9 @@ proc build_tile {name rows columns with_ring} {
     }
 
     write_views $name
+    set fh [open [file join $repo_dir build mag $name.size] w]
+    puts $fh "[fmt $tile_w] [fmt $tile_h]"
+    close $fh
     puts "$name: [fmt $tile_w] x [fmt $tile_h] um, [llength $straps] strap columns at [join $straps {, }]"
 }
 
