@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from tile_layout import LayoutError, match_netlist, read_tile
+from tile_layout import LayoutError, match_netlist, read_text, read_tile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONSTANTS = os.path.join(ROOT, "tiles", "constants.tcl")
@@ -59,14 +59,7 @@ def parse_arguments(argv):
 
 
 def read_strap_pitch(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"{path}: not a text file") from None
-
+    text = read_text(path)
     values = re.findall(r"^\s*set\s+strap_pitch\s+(\S+?)\s*(?:;\s*#.*)?$", text, re.MULTILINE)
     if not values:
         raise CheckError(f"{path}: no line 'set strap_pitch N'")

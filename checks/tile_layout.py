@@ -10,6 +10,17 @@ class LayoutError(Exception):
     pass
 
 
+def read_text(path, what=""):
+    name = f"{what} {path}" if what else path
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise LayoutError(f"{name}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise LayoutError(f"{name}: not a text file") from None
+
+
 def read_tile(path):
     if not os.path.isfile(path):
         raise LayoutError("no such file")
@@ -51,14 +62,7 @@ def logical_lines(text):
 
 
 def read_subcircuit(path, name):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LayoutError(f"netlist {path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise LayoutError(f"netlist {path}: not a text file") from None
-
+    text = read_text(path, "netlist")
     ports = None
     transistors = 0
     for line in logical_lines(text):

@@ -200,8 +200,10 @@ proc build_tile {name rows columns with_ring} {
     # column under the WL gates, with WE at its bottom and P at its top.
     set pulse_x [expr {-$pulse_gap - $pulse_h}]
     set gate_x [expr {-$gate_w}]
+    set rwl_via_x [expr {$gate_x - 0.14 - $rule(via)}]
+    set wl_via_x [expr {$rwl_via_x - 0.24 - $rule(via)}]
     set via_drop 0.63
-    set left $pulse_x
+    set left [expr {min($pulse_x, $wl_via_x)}]
     set bottom [expr {-$via_drop}]
     if {$row_y(0) < $pulse_w} {
         error "$name: the write pulse generator reaches row 0"
@@ -358,8 +360,6 @@ proc build_tile {name rows columns with_ring} {
     # its free track; both rise to metal2 left of the gate and leave at the
     # tile's left edge.
     lassign [port_box sram_wl_gate WL] - wl1 - wl2
-    set rwl_via_x [expr {$gate_x - 0.14 - $rule(via)}]
-    set wl_via_x [expr {$rwl_via_x - 0.24 - $rule(via)}]
     for {set r 0} {$r < $rows} {incr r} {
         set mirrored [expr {$r % 2}]
         lassign [band_at [list $wl1 $wl2] $row_y($r) $rh $mirrored] a b
@@ -391,9 +391,10 @@ proc build_tile {name rows columns with_ring} {
     }
     lassign $pulse_p x1 x2
     lassign [port_box sram_write_driver P] - p1 - p2
-    lassign [port_box sram_wl_gate P] gate_p1
+    lassign [port_box sram_wl_gate P] gate_p1 - gate_p2
     draw metal2 $x1 [expr {$p1 - 0.03}] $x2 [expr {$row_y(0) + 0.5}]
-    draw metal2 [expr {$gate_x + $gate_p1}] [expr {$row_y(0) - 0.5}] $x2 [expr {$row_y(0) + 0.5}]
+    draw metal2 [expr {min($x1, $gate_x + $gate_p1)}] [expr {$row_y(0) - 0.5}] \
+        [expr {max($x2, $gate_x + $gate_p2)}] [expr {$row_y(0) + 0.5}]
     set p_via 0.2
     draw metal2 $x1 [expr {$p1 - 0.03}] [expr {$p_via + $rule(via)}] [expr {$p2 + 0.03}]
     via1 $p_via $p1
