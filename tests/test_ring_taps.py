@@ -18,7 +18,7 @@ KNOWN_MISSES = []
 
 FIGURES = ["ring_open", "vss_unjoined", "tap_distance_um", "strap_pitch_misses", "strap_pitch_um", "strap_columns"]
 
-# Figures of each case worked out by hand from its text, and a part of each
+# Figures of each case from a hand calculation on its text, and a part of each
 # note that the check must print; a case without notes must print none. In
 # one_strap the farthest diffusion point lies as far from the ring's inner
 # left edge (x 0) as from the upper strap's p-tap corner (3.1, 2.75), 0.55 um

@@ -1,25 +1,12 @@
 set repo [file dirname [file dirname [file normalize [info script]]]]
 source [file join $repo tests harness.tcl]
-source [file join $repo tiles constants.tcl]
+source [file join $repo tiles netlist.tcl]
 cd $repo
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
 set known_misses {}
 
 # HELPERS
-proc read_text {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
 # subcircuits of a file: name -> {ports {...} instances {{name nodes cell} ...}}
 proc parse_netlist {text} {
     set circuits [dict create]
@@ -179,7 +166,9 @@ case garbled_leaf_fails {a leaf schematic without its subcircuit stops the netli
     foreach path [glob [file join $repo cells *.spice]] {
         file copy $path $folder
     }
-    write_text [file join $folder sram_sense.spice] "* sram_sense\n.subckt sense RBL DOUT VDD VSS\n.ends\n"
+    set fh [open [file join $folder sram_sense.spice] w]
+    puts $fh "* sram_sense\n.subckt sense RBL DOUT VDD VSS\n.ends"
+    close $fh
     set out [new_folder]
     lassign [run_netlist -out $out -cells $folder] status output
     list $status [string match {*does not define sram_sense*} $output]

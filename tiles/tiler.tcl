@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tiles/tiler.tcl
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] cells layout.tcl]
-source [file join $repo_dir tiles constants.tcl]
+source [file join $repo_dir tiles netlist.tcl]
 
 # LEAF CELL VIEWS
 proc read_boxes {cell} {
@@ -449,16 +449,9 @@ proc build_tile {name rows columns with_ring} {
     }
 
     # PORT ORDER
+    # that of the schematic
     set index 0
-    set order {}
-    foreach prefix {WL RWL} {
-        for {set r 0} {$r < $rows} {incr r} {lappend order $prefix\[$r\]}
-    }
-    foreach prefix {D DOUT} {
-        for {set k 0} {$k < $columns} {incr k} {lappend order $prefix\[$k\]}
-    }
-    lappend order WE PCB VDD VSS
-    foreach port $order {
+    foreach port [tile_ports $rows $columns] {
         set found 0
         foreach item $port_boxes {
             lassign $item label_name layer x1 y1 x2 y2
