@@ -70,9 +70,12 @@ gives the library's answer, with the test or run that covers it.
        RWL through, with its own gates cut from them and tied off. In the
        bitcell WL and RWL already run on metal1 across the cell and the tap
        strap.
-     - Not built yet. LVS of tile8 and tile16 with WL[i] and RWL[i] distinct
-       from VSS, and the pattern bench reading rows 0 and 15 and columns 0
-       and 15.
+     - Partly built. tiles/tiler.tcl places both dummies, and lvs of
+       sram11t_col16, sram11t_tile8 and sram11t_tile16 passes in every CI
+       run with WL[i] and RWL[i] as ports of their own, distinct from VSS;
+       tests/test_tiles.tcl holds every row's WLC and RWL on that row's
+       cells and side dummies only. Not built yet: the pattern bench
+       reading rows 0 and 15 and columns 0 and 15.
    * - 5
      - Under a layout fault signoff can probe only nets labelled in the top
        cell. A pattern bench that probes RBL[j] or sets initial conditions on
@@ -82,8 +85,10 @@ gives the library's answer, with the test or run that covers it.
      - The tiler labels RBL[j] in the top cell. bit_errors is counted from
        DOUT alone, and the pattern writes every row before reading it, so no
        inner node needs an .ic.
-     - Not built yet. rbl_open_pattern and q_nq_short_pattern, run on a clean
-       build, must both be reported caught.
+     - Partly built. The tiler labels RBL[j] in the top cell of every tile
+       on the precharge's RBL line. Not built yet: the pattern bench and
+       rbl_open_pattern and q_nq_short_pattern, which must both be reported
+       caught on a clean build.
    * - 6
      - The pattern at 11 corners, and again at 11 for each pattern fault, does
        not fit in 60 minutes of CI. ngspice alone spent 3.5 minutes and
@@ -96,8 +101,9 @@ gives the library's answer, with the test or run that covers it.
        between a trimmed array in CI and the full tile outside it is made
        openly.
      - Not built yet. A timed signoff sim of pattern at ss_125 under
-       /usr/bin/time and a whole timed signoff run on 8 cores, both measured
-       in the first tile issue.
+       /usr/bin/time and a whole timed signoff run on 8 cores. The tiles now
+       exist, and by the third round's cases 4 and 5 the pattern is timed
+       on sram11t_trim, which is not built yet.
    * - 7
      - The extracted C elements on RBL hold only the wiring, because the kit
        leaves junction capacitance to the device models. Sizing from them
@@ -186,15 +192,20 @@ gives the library's answer, with the test or run that covers it.
      - The characteriser works on the column with the row load taken from the
        tile extraction, and its cost is measured in its own issue before CI
        builds it.
-     - Not built yet. A timed characterisation of one corner.
+     - Not built yet. A timed characterisation of one corner. The tile
+       extraction that gives the row load exists (pex of sram11t_tile16 in
+       every CI run).
 
 Of the parts these findings name, the library now has the sizing script, the
 leaf cells sram11t_cell and sram_tap, the unit sram11t_unit, the DC and
 write benches of the unit with benches/butterfly.py, and the periphery
 cells sram_precharge, sram_sense, sram_write_driver, sram_wl_gate and
-sram_write_pulse with their benches. The unit and the periphery cells are
-signed off for drc (KLayout deck and Magic full rules), lvs and pex in every CI
-run, through ``signoff run signoff/sram11t.toml`` called from ``make test``.
+sram_write_pulse with their benches, the dummies sram_dummy_row and
+sram_dummy_col, the guard ring, and the tiles sram11t_col16, sram11t_tile8
+and sram11t_tile16 with checks/ring_taps.py and benches/geometry.py. The
+unit, the periphery cells and the tiles are signed off for drc (KLayout deck
+and Magic full rules), lvs and pex in every CI run, through ``signoff run
+signoff/sram11t.toml`` called from ``make test``.
 Every bench, cell, view and fault marked not built yet above is a row of
 signoff/pending until it is built.
 
@@ -240,14 +251,20 @@ cell and its benches.
    * - Magic extracts every p-tap as one substrate node, so a guard ring with
        no metal connection to VSS passes every check. A tap strap or a VSS
        rail cut off from the supply metal hides in the same way.
-     - ring_taps.lydrc also requires a path in metal only, through no well or
-       substrate, from the ring and from every VSS strap and rail to the VSS
-       port. One missing connection is planted as a fault.
-     - Strap side built. sram_tap joins the bottom and top VSS rails with a
-       metal2 VSS strap and carries a metal2 VDD strap, so inside sram11t_unit
-       every VSS rail meets the VSS port in metal and not only through the
-       substrate. The ring, ring_taps.lydrc and the tile-level path check are
-       not built yet (pending rows).
+     - The ring and tap check also requires a path in metal only, through no
+       well or substrate, from the ring and from every VSS strap and rail to
+       the VSS port. One missing connection is planted as a fault.
+     - Built. sram_tap joins the bottom and top VSS rails with a metal2 VSS
+       strap, and the tiler joins the guard ring to every VSS strap with a
+       via1 where the strap crosses the ring. checks/ring_taps.py, run as the
+       ring_taps bench on sram11t_tile8 and sram11t_tile16, counts the metal
+       nets on a p-tap or labelled VSS that reach the VSS port only through
+       tap, well or substrate (own rows ring_vss_metal and
+       ring_vss_metal_tile8, at most 0), beside the closed ring, the tap
+       distance and the strap pitch. The fault ring_vss_metal leaves the
+       vias out: lvs and drc of tile16 still pass, and the ring_vss_metal
+       row fails. ring_gap leaves one ring segment out and fails
+       ring_closed.
    * - 4: A word line outside the write pulse P, with BL = NBL = 1 and both
        footers on, reads the cell through both access devices. With the
        first sizes (cell ratio near 0.07) the schematic lost the state at
@@ -271,7 +288,8 @@ cell and its benches.
    * - 6: The pattern on tile16 at 11 corners plus two faults may not fit
        60 minutes.
      - The pattern issue times one extracted tile16 run first.
-     - Not built yet (pending rows of the pattern bench and tile16).
+     - Not built yet (pending rows of the pattern bench and sram11t_trim);
+       sram11t_tile16 is built.
    * - 7: The disturb bench has no finite result at -40 C, where the cut
        state survives at DC.
      - A bounded window printed as a lower bound, the measure in may_fail,

@@ -19,9 +19,11 @@ and measured beside it under the same rules.
 | 6T benches | hold_6t, read_6t, write_6t and leak_6t on the extracted sram6t_unit at all eleven corners |
 | sram_precharge, sram_sense, sram_write_driver, sram_wl_gate, sram_write_pulse | drawn in Magic Tcl (`cells/<cell>.tcl`), sizes from `sizing/periphery.sizes`, schematics written by `cells/periphery.tcl`; drc, lvs and pex in every CI run |
 | periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at three |
-| sram_dummy_row, sram_dummy_col | drawn by the bitcell's procedure (`cells/bitcell.tcl`), schematics written by `sizing/size_cell.tcl -netlist`; not in `signoff/sram11t.toml` yet, so drc and lvs were run only by hand, on scratch units and blocks with sram_tap |
-| ring and tap check, geometry bench | `checks/ring_taps.py` (closed ring, VSS on metal, tap distance, strap columns) and `benches/geometry.py` (bitcell pitch area, tile area per bit), run with `$PYTHON_EXE`; tested on small text layouts (`tests/test_ring_taps.py`, `tests/test_geometry.py`), not yet run on a tile |
-| ring, tiles, views | not built yet; each is a row of `signoff/pending` |
+| sram_dummy_row, sram_dummy_col | drawn by the bitcell's procedure (`cells/bitcell.tcl`), schematics written by `sizing/size_cell.tcl -netlist`; tapless like the bitcell, so drc, lvs and pex check them inside the tiles |
+| sram_ring, sram_ring_corner | the p+ guard ring on tap, li1 and metal1 (`cells/sram_ring.tcl`, `cells/sram_ring_corner.tcl`); drc and pex in every CI run, lvs inside the tiles |
+| sram11t_col16, sram11t_tile8, sram11t_tile16 | tiled by `tiles/tiler.tcl`, schematics typed out by `tiles/netlist.tcl`; drc, lvs and pex in every CI run, density on sram11t_tile16 |
+| ring and tap check, geometry bench | `checks/ring_taps.py` (closed ring, VSS on metal, tap distance, strap columns) on sram11t_tile8 and sram11t_tile16, and `benches/geometry.py` (bitcell pitch area, tile area per bit) on sram11t_tile16, in every CI run |
+| sram11t_trim, column and pattern benches, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
@@ -122,11 +124,8 @@ Their schematics, `cells/sram_dummy_row.spice` and
 `cells/sram_dummy_col.spice`, are written with the bitcell's netlists from
 the same device table and sizes file. Like the bitcell, a dummy alone fails
 drc (its n-well holds no tap) and lvs (its two VSS rails meet only in the
-tap strap), so each was checked by hand beside sram_tap with a scratch
-configuration of signoff (`--only drc,lvs`): one dummy beside the strap, a
-2 x 2 block of the dummy mirrored as a tile places it, and a 3 x 4 block of
-dummies and bitcells that abut in every x and y orientation. All six passed
-drc and lvs. No run of `signoff/sram11t.toml` checks them yet.
+tap strap), so the dummies are checked inside the tiles, which hold both
+kinds in every x and y orientation beside bitcells, straps and each other.
 
 ## Bitcell results
 
@@ -262,11 +261,129 @@ extracted units on the loaded column and row):
 | sense_hold_margin | at least 0 mV | 773.03 mV | fs_125 |
 | precharge_restore | at most 1500 ps | 580.6 ps | ss_m40 |
 
+## Tiles
+
+`tiles/tiler.tcl` places the leaf cells with Magic `getcell`, from the
+constants of `tiles/constants.tcl`, and writes sram11t_col16, sram11t_tile8
+and sram11t_tile16 in one Magic run (`make tiles`). `tiles/netlist.tcl`
+types out their schematics from the same constants into `tiles/`, with
+every dummy and periphery instance repeated and the leaf subcircuits copied
+in; these files are generated and committed beside the script.
+
+| tile | array | dummies | periphery | drawn size (um) |
+|---|---|---|---|---|
+| sram11t_col16 | 16 x 1 | a row above and below, a column each side | precharge, sense and driver under the column, a WL gate on every row, the write pulse generator | 14.650 x 109.405 |
+| sram11t_tile8 | 8 x 8 | a ring of dummies | the same under every column and on every row, one write pulse generator | 39.580 x 69.100 |
+| sram11t_tile16 | 16 x 16 | a ring of dummies | the same | 66.940 x 111.580 |
+
+From the bottom up a tile holds the guard ring, the write drivers, a 0.14
+um gap between the drivers' VDD rail and the sense amplifiers' VSS rail,
+the sense amplifiers, the precharge cells mirrored in y so that their VSS
+rail meets the array's, the bottom dummy row, the rows (odd rows mirrored
+in y), the top dummy row and the ring. Odd columns are mirrored in x,
+periphery included, and the left dummy column with them. The column cells
+abut on the bitcell's metal2 tracks, and the tiler draws each column line
+through the cells that do not carry it: BL, NBL, LW and RW from the driver
+through the sense and precharge, DOUT from the sense down through the
+driver.
+
+The left column holds a WL gate on every row, whose output meets the row's
+word line in the dummy column. Below the WL gates stands the write pulse
+generator, turned so that its length runs up the tile: WE leaves it at the
+bottom, and P rises over it on metal2 from the drivers' P line to the WL
+gates' P line. The generator's supplies come from the drivers' rails. The
+bottom-left corner dummy shares the generator's n-well and n-tap, and an
+sram_tap stands beside the top-left one.
+
+A tap strap column stands right of the last column and every 4 columns
+(strap_pitch) to the left: right of column 0 in col16, of columns 3 and 7
+in tile8 and of columns 3, 7, 11 and 15 in tile16. It is sram_tap in every
+row; in the periphery the tiler carries the cells' rails, lines and wells
+across it and runs its metal2 VSS and VDD straps down to the tile's bottom
+edge, with a via on every periphery rail. Each dummy column's five column
+lines are tied to VSS on the top corner dummy's rail. The dummy rows tie
+their row lines to VSS, and so do the straps between them.
+
+The guard ring of tile8 and tile16 is a band of sram_ring segments (0.72
+um long) with sram_ring_corner at the corners, p+ tap under li1 and metal1
+in the middle 0.41 um of a 0.71 um band at the tile's edge, at least 0.30
+um from everything inside. Signals cross it on metal2. It meets VSS in
+metal through a via1 where each VSS strap crosses its bottom and top
+sides.
+
+| port | edge | layer |
+|---|---|---|
+| WL[i], RWL[i] | left, at the row | metal2 |
+| D[j], DOUT[j] | bottom, on the column's RBL and DOUT tracks | metal2 |
+| WE, PCB | bottom, under the left column and the left dummy column | metal2 |
+| VDD, VSS | bottom, on the first strap column | metal2 |
+
+RBL[j] is labelled in the top cell on the precharge's RBL line as a probe;
+it is not a port.
+
+### Tile sign-off
+
+The figures below come from the sign-off run of `.ci/run` in a clean clone
+of main at commit b5556e5 on 2026-12-25 (spec/values.csv and the drc, lvs
+and pex logs of that run). drc (KLayout deck and Magic full rules), lvs and
+pex pass for all three tiles; sram11t_col16 is extracted with wire
+resistance, the others with capacitance only. Extraction times are those of
+`signoff extract signoff/sram11t.toml TILE` (Magic's extraction and the
+netgen match) in that clone after the run, on an otherwise idle machine.
+
+| tile | area (signoff's bounding box) | transistors, schematic / drawn | strap columns | extraction |
+|---|---|---|---|---|
+| sram11t_col16 | 1604.6 um2 | 734 / 778 | 1 | 4.0 s |
+| sram11t_tile8 | 2733.3 um2 | 1,360 / 1,388 | 2 | 3.2 s |
+| sram11t_tile16 | 7466.4 um2 | 4,064 / 4,108 | 4 | 6.5 s |
+
+The drawn count is higher because the WL gate's output stage and the write
+pulse generator's buffers are drawn as fingers, which lvs merges.
+
+| row | figure | limit | tile8 | tile16 |
+|---|---|---|---|---|
+| ring_closed | ring layers (tap, li1, metal1) open around the transistors | 0 | 0 | 0 |
+| ring_vss_metal | metal nets on a p-tap or labelled VSS that reach VSS only through the substrate | 0 | 0 | 0 |
+| tap_distance | largest distance from a diffusion to a tap of its well | at most 12 um | 9.065 um | 9.065 um |
+| strap_pitch | strap column pairs not 4 columns apart | 0 | 0 | 0 |
+| cell_area (stretch) | bitcell pitch area in the tile | | | 16.7895 um2 |
+| tile_area_per_bit (stretch) | tile's bounding box over 256 bits | | | 29.1655 um2 |
+
+Both areas agree with the drawn sizes: 3.150 x 5.330 um is 16.7895 um2,
+and the drawn tile of 66.940 x 111.580 um gives 29.176 um2 a bit, 0.04 %
+more than the bounding box, whose right edge lies 25 nm inside the ring
+cell's edge. The strap columns stand 4 x 3.150 + 0.860 = 13.460 um apart,
+as the check measures. The farthest diffusion from a tap is the left end of
+column 1's pull-up diffusion, at x 12.215 um in each of the 16 rows that
+have a WL gate. Its nearest n-tap is the first strap's at x 21.280 um,
+9.065 um away, as the check prints; the WL gate's n-tap on the other side
+ends at x 3.065 um. tests/test_geometry.py compares the geometry bench with
+the drawn sizes of the built tile, and tests/test_ring_taps.py compares the
+check with hand calculations on small layouts, with a case 5 nm on each
+side of the 12 um limit.
+
+sram11t_tile16 carries `density = true`. The kit's density deck, which
+signoff runs, bounds the metal density of each layer from above (at least
+40 % clear area, 24 % on metal5), and the tile has 85.4 % clear area on
+li1, 70.1 % on metal1 and 62.4 % on metal2 and no metal3 to metal5 (density
+log of that run). It therefore needs no fill, and the build generates none.
+
+The two ring faults of `signoff/sram11t.toml` are caught in that run:
+ring_gap, which leaves one bottom segment of the ring out, fails
+ring_closed (3 layers open), and ring_vss_metal, which leaves out the vias
+that join the ring to the VSS straps, fails ring_vss_metal (1 net). In a
+copy with the ring_vss_metal patch applied, a scratch signoff run with
+`--only drc,lvs` on 2026-12-25 passed drc and lvs of sram11t_tile16, which
+is why the check exists. The check and the geometry bench read the extracted
+netlist that signoff hands them and refuse a GDS whose transistor count or
+ports differ from it, so their figures belong to the signed-off layout.
+signoff runs both once a corner, although no corner changes them.
+
 ## Commands
 
 On a fresh machine, from the repository root:
 
-    make        # writes the netlists from the sizes files and every layout into build/
+    make        # writes the netlists from the sizes files, every layout and the tiles into build/
     make test   # own tests, then signoff run signoff/sram11t.toml, then signoff/pending
 
 `make sizing` reruns both sweeps from the kit's model card and rewrites the
@@ -276,8 +393,9 @@ of the two dummies.
 
 ## Tools
 
-The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, and the
-sky130A kit under `$PDK_ROOT`. Sign-off needs the `signoff` command, which the
+The build needs Magic, ngspice, netgen, KLayout, tclsh with tcllib, the
+sky130A kit under `$PDK_ROOT`, and a Python with KLayout's `klayout.db`
+module in `$PYTHON_EXE` for the ring and tap check and the geometry bench. Sign-off needs the `signoff` command, which the
 project uses as it is installed. Its last line is the verdict, and only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 fails is listed in `signoff/pending` with its reason, and no release is cut
@@ -288,9 +406,10 @@ while that list holds a row.
 | folder | contents |
 |---|---|
 | sizing/ | size_cell.tcl, its inputs, and the sizes file and sweep table of each cell |
-| cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl |
+| cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl, bitcell.tcl |
+| tiles/ | tiler.tcl, netlist.tcl, constants.tcl and the generated tile schematics |
 | benches/ | the bitcell and periphery benches (Tcl), lib.tcl, butterfly.py and geometry.py |
-| checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns |
+| checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns, and tile_layout.py, which it shares with geometry.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
 | tests/ | own tests; faults/ holds planted faults |
 | doc/ | design_review.rst, signalling.rst, protocol.rst |
