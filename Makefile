@@ -89,7 +89,7 @@ $(TILE_NETLISTS) &: tiles/netlist.tcl tiles/constants.tcl $(NETLISTS) $(PERIPHER
 
 tiles: $(TILE_GDS)
 
-$(TILE_GDS) &: tiles/tiler.tcl tiles/constants.tcl cells/layout.tcl $(GDS)
+$(TILE_GDS) &: tiles/tiler.tcl tiles/netlist.tcl tiles/constants.tcl cells/layout.tcl $(GDS)
 	@rm -f $(TILE_GDS)
 	@echo "magic tiles/tiler.tcl"
 	@$(MAGIC) tiles/tiler.tcl </dev/null >build/tiles.log 2>&1; \

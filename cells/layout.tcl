@@ -558,12 +558,21 @@ proc write_views {cell} {
     close $fh
 }
 
-proc read_ports {cell} {
+# one box a line of a cell's .ports or .boxes view
+proc read_view {cell extension} {
     global repo_dir
-    set fh [open $repo_dir/build/mag/$cell.ports r]
+    set path [file join $repo_dir build mag $cell.$extension]
+    if {![file exists $path]} {
+        error "$path is missing; build $cell first"
+    }
+    set fh [open $path r]
     set boxes [split [string trim [read $fh]] \n]
     close $fh
     return $boxes
+}
+
+proc read_ports {cell} {
+    return [read_view $cell ports]
 }
 
 # A bitcell with its tap strap abutted on the right. Each port of the

@@ -380,13 +380,13 @@ def strap_columns(top, strap_pitch, dbu):
 
 def check_tile(path, strap_pitch, netlist):
     layout, top = read_tile(path)
-    if netlist is not None:
-        match_netlist(layout, top, netlist)
     dbu = layout.dbu
     tile = top.name[len(PREFIX):] if top.name.startswith(PREFIX) else top.name
 
     regions = flat_regions(layout, top)
-    gates = regions["poly"] & regions["diff"]
+    gates = (regions["poly"] & regions["diff"]).merged()
+    if netlist is not None:
+        match_netlist(layout, top, netlist, gates.count())
     if gates.is_empty():
         raise CheckError("no transistor (poly over diff)")
 

@@ -96,9 +96,10 @@ def top_texts(layout, top):
     return texts
 
 
-def match_netlist(layout, top, path):
+def match_netlist(layout, top, path, drawn=None):
     ports, transistors = read_subcircuit(path, top.name)
-    drawn = transistor_count(layout, top)
+    if drawn is None:
+        drawn = transistor_count(layout, top)
     if drawn != transistors:
         raise LayoutError(f"the layout holds {drawn} transistors and its extracted netlist {path} {transistors}")
     missing = [port for port in ports if port not in top_texts(layout, top)]

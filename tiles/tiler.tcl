@@ -7,15 +7,7 @@ source [file join $repo_dir tiles netlist.tcl]
 
 # LEAF CELL VIEWS
 proc read_boxes {cell} {
-    global repo_dir
-    set path [file join $repo_dir build mag $cell.boxes]
-    if {![file exists $path]} {
-        error "$path is missing; build the leaf cells first"
-    }
-    set fh [open $path r]
-    set boxes [split [string trim [read $fh]] \n]
-    close $fh
-    return $boxes
+    return [read_view $cell boxes]
 }
 
 # A cell's size is the extent of what its script painted, which starts at
