@@ -62,6 +62,11 @@ def read_curve(path):
 # ROTATION
 
 def rotate(left, right):
+    grid, left_v, right_v = rotated(left, right)
+    return grid, left_v - right_v
+
+
+def rotated(left, right):
     for name, curve in (("LEFT", left), ("RIGHT", right)):
         rising = np.flatnonzero(np.diff(curve[:, 1]) >= np.diff(curve[:, 0]))
         if rising.size:
@@ -84,8 +89,7 @@ def rotate(left, right):
     # between grid points and its extremes fall on them.
     grid = np.union1d(left_u, right_u)
     grid = grid[(grid >= low) & (grid <= high)]
-    gap = np.interp(grid, left_u, left_v) - np.interp(grid, right_u, right_v)
-    return grid, gap
+    return grid, np.interp(grid, left_u, left_v), np.interp(grid, right_u, right_v)
 
 
 # CROSSINGS AND LOBES
@@ -189,7 +193,9 @@ def lobes(left, right):
 
 # WRITE MARGIN
 
-def write_margins(grid, gap, written):
+# high_node holds, at each grid point, the state's node on the bit line
+# that the write takes high (Q for q1, NQ for q0).
+def write_margins(grid, gap, written, high_node=None, half=None):
     old = {"q0": "q1", "q1": "q0"}[written]
     crossings, regions = split(grid, gap)
     count = len(crossings)
@@ -198,9 +204,10 @@ def write_margins(grid, gap, written):
 
     held = [region for region in regions if region.closed and region.sign == SIGN[old]]
     if held:
-        return {"margin": -max(side(gap, region) for region in held), "capped": False, "crossings": count}
+        return {"margin": -max(side(gap, region) for region in held), "capped": False,
+                "crossings": count, "old_state": True}
     if count > 1:
-        return {"margin": 0.0, "capped": False, "crossings": count}
+        return {"margin": 0.0, "capped": False, "crossings": count, "old_state": True}
 
     # An old Q=1 sits at the low-u end of the data, an old Q=0 at the high-u end.
     before = [region for region in regions if region.passed == 0]
@@ -215,13 +222,16 @@ def write_margins(grid, gap, written):
         if old == "q0":
             width = width[::-1]
         peak = int(np.argmax(width))
-        return {"margin": -float(width[peak]) / ROOT2, "capped": peak == width.size - 1, "crossings": count}
+        return {"margin": -float(width[peak]) / ROOT2, "capped": peak == width.size - 1,
+                "crossings": count, "old_state": True}
 
     if not old_end:
         raise CurveError("no data on the old state's side of the crossing")
     width = np.abs(gap[old_end[0].first:old_end[0].stop])
+    node = None if high_node is None else high_node[old_end[0].first:old_end[0].stop]
     if old == "q0":
         width = width[::-1]
+        node = None if node is None else node[::-1]
 
     # Counted from the data edge. The gap closes anyway on the way into the
     # new state's crossing, so the neck is the narrowest point with a wider
@@ -231,14 +241,30 @@ def write_margins(grid, gap, written):
     wider_before = np.maximum.accumulate(width) - width > VALLEY
     wider_after = np.maximum.accumulate(width[::-1])[::-1] - width > VALLEY
     valley = np.flatnonzero(wider_before & wider_after)
-    if valley.size == 0:
-        return {"margin": float(width[0]) / ROOT2, "capped": True, "crossings": count}
-    neck = valley[np.argmin(width[valley])]
-    return {"margin": float(width[neck]) / ROOT2, "capped": False, "crossings": count}
+    neck = valley[np.argmin(width[valley])] if valley.size else 0
+
+    # The state born at the neck moves towards the data edge as the noise
+    # grows. It is the old state only if on that way the node on the
+    # written-high bit line comes down to VDD/2, the noise search's own test.
+    # With a footer cut that node never does, and the neck is a fold between
+    # two states that both hold the new data.
+    old_state = True if node is None else bool(np.any(node[:neck + 1] <= half))
+    if valley.size == 0 or not old_state:
+        return {"margin": float(width[0]) / ROOT2, "capped": True, "crossings": count, "old_state": old_state}
+    return {"margin": float(width[neck]) / ROOT2, "capped": False, "crossings": count, "old_state": True}
 
 
 def write_margin(left, right, written):
-    return write_margins(*rotate(left, right), written)
+    top = left[-1, 0]
+    if abs(right[-1, 0] - top) > 1e-9 * max(abs(top), 1.0):
+        raise CurveError(f"the two sweeps end at {top:g} and {right[-1, 0]:g} V, not both at VDD")
+    grid, left_v, right_v = rotated(left, right)
+    # Q of the left curve's point, or NQ of the right curve's point
+    if written == "q1":
+        high_node = (left_v - grid) / ROOT2
+    else:
+        high_node = (right_v + grid) / ROOT2
+    return write_margins(grid, left_v - right_v, written, high_node, top / 2.0)
 
 
 # COMMAND LINE
@@ -261,7 +287,8 @@ def main(argv=None):
             result = write_margin(left, right, options.write)
             lines = [f"margin_mv = {millivolts(result['margin'])}",
                      f"capped = {int(result['capped'])}",
-                     f"crossings = {result['crossings']}"]
+                     f"crossings = {result['crossings']}",
+                     f"old_state = {int(result['old_state'])}"]
         else:
             result = lobes(left, right)
             lines = [f"lobe_q1_mv = {millivolts(result['q1'])}",

@@ -17,17 +17,12 @@ set context [prepare_bench $cell]
 set vdd [dict get $context vdd]
 
 # DECKS
-# Copies 1 and 2 take the transfer curve of each inverter with its gates
-# driven from one shared source, in one sweep, and its output free. Forcing
-# a storage node of the intact cell instead makes the opposite inverter
-# drive tens of uA into the source through the supply resistance that both
-# inverters share, which lifts the extracted SNM by about 1 %. The noise
-# search below holds Q = 1 and Q = 0 in decks of their own, apart from the
-# curves, which are slow to solve beside a noise copy. Under mismatch every
-# copy draws its own devices, so in a sample run the two curves and the two
-# noise searches come from different cells. Each curve rests on the
-# devices of one half of the cell, which are independent draws within one
-# cell as well, and only snm_mv is judged at the samples.
+# Each transfer curve is taken with the gates of one inverter on a source and
+# its output free. Forcing a storage node of the intact cell instead makes the
+# opposite inverter drive tens of uA into the source through the supply
+# resistance that both inverters share, which lifts the extracted SNM by
+# about 1 %. Every deck holds the one cell x1, so under mismatch both
+# curves and both noise searches come from the same random cell.
 set ports [port_nodes $cell]
 set probe [probe_name $cell]
 set common "* $cell $mode margin
@@ -35,18 +30,18 @@ set common "* $cell $mode margin
 .include probe.spice
 vvdd vdd 0 $vdd
 [line_sources $levels $vdd]"
-write_text ${mode}_curves.sp "${common}x1 $ports q1 nq1 q1 force $probe
-x2 $ports q2 nq2 force nq2 $probe
+foreach {side gates output} {left "q force" q right "force nq" nq} {
+    write_text ${mode}_$side.sp "${common}x1 $ports q nq $gates $probe
 vforce force 0 0
 .control
 set num_threads=1
-dc vforce 0 $vdd 0.002
-wrdata left.txt v(q1)
-wrdata right.txt v(nq2)
+${draw_prints}dc vforce 0 $vdd 0.002
+wrdata $side.txt v($output)
 .endc
 .end
 "
-run_ngspice ${mode}_curves.sp
+    run_probe_deck ${mode}_$side.sp
+}
 
 # FIGURES
 if {[catch {exec python3 [file join $bench_dir butterfly.py] left.txt right.txt 2>@1} geometry]} {
@@ -85,18 +80,18 @@ if {$lost ne "none"} {
 }
 set half [expr {$vdd / 2.0}]
 set window [format %.3f [expr {0.6 * $vdd}]]
-# One copy a deck: gmin stepping at the flip of one copy re-solves the
-# whole circuit. With both copies in one deck, a read run at tt -40 C (a
-# mismatch sample) had the Q = 0 copy flip in its 1 mV sweep together with
-# the Q = 1 copy, 27 mV before its flip in the 10 mV sweep.
+# One stored state a deck: gmin stepping at the flip of one copy re-solves
+# the whole circuit. With both copies in one deck, a read run at tt -40 C
+# had the Q = 0 copy flip in its 1 mV sweep together with the Q = 1 copy,
+# 27 mV before its flip in the 10 mV sweep.
 set copies {
     q1 {sign 1 nodeset "v(q)=VDD v(nq)=0" edge fall}
     q0 {sign -1 nodeset "v(q)=0 v(nq)=VDD" edge rise}
 }
 proc noise_copy {ports probe vdd sign nodeset} {
-    return "x3 $ports q nq gq gnq $probe
-e3l gnq nq noise 0 $sign
-e3r gq q noise 0 [expr {-$sign}]
+    return "x1 $ports q nq gq gnq $probe
+el gnq nq noise 0 $sign
+er gq q noise 0 [expr {-$sign}]
 vnoise noise 0 0
 .nodeset [string map [list VDD $vdd] $nodeset]
 "
@@ -107,12 +102,12 @@ dict for {state copy} $copies {
     set edge [dict get $copy edge]
     write_text ${mode}_coarse_$state.sp "${common}${noise_copy}.control
 set num_threads=1
-dc vnoise 0 $window 0.01
+${::draw_prints}dc vnoise 0 $window 0.01
 meas dc coarse when v(q)=$half $edge=1
 .endc
 .end
 "
-    if {[catch {parse_values [run_ngspice ${mode}_coarse_$state.sp] {coarse}} coarse]} {
+    if {[catch {parse_values [run_probe_deck ${mode}_coarse_$state.sp] {coarse}} coarse]} {
         fail "coarse noise search of $state: $coarse"
     }
     set coarse [dict get $coarse coarse]
@@ -120,14 +115,14 @@ meas dc coarse when v(q)=$half $edge=1
     set last [format %.3f [expr {min($coarse + 0.02, $window)}]]
     write_text ${mode}_noise_$state.sp "${common}${noise_copy}.control
 set num_threads=1
-dc vnoise $first $last 0.001
+${::draw_prints}dc vnoise $first $last 0.001
 let start = v(q)\[0\]
 print start
 meas dc flip when v(q)=$half $edge=1
 .endc
 .end
 "
-    set output [run_ngspice ${mode}_noise_$state.sp]
+    set output [run_probe_deck ${mode}_noise_$state.sp]
     if {[catch {parse_values $output {flip start}} fine]} {
         fail "noise search of $state: $fine"
     }

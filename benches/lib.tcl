@@ -275,7 +275,113 @@ proc prepare_bench {cell} {
         fail $probe
     }
     write_text probe.spice [dict get $probe text]
+    if {[catch {draw_prints [dict get $probe text] [probe_name $cell]} prints]} {
+        fail $prints
+    }
+    set ::draw_prints $prints
+    if {[catch {mismatch_drawn [read_text [dict get $context header]]} drawn]} {
+        fail "$drawn in [dict get $context header]"
+    }
+    dict set context sampled $drawn
     return $context
+}
+
+# MISMATCH DRAWS
+# ngspice draws the kit's mismatch for every device instance as it reads a
+# deck, in the order of the instances, so two copies of the cell in one deck
+# are two random cells. Every probe deck therefore holds one cell, x1, and
+# prints the threshold shift of each of its devices before its analysis. In
+# the kit's nfet_01v8 and pfet_01v8, delvto is the one parameter that holds a
+# mismatch draw (the other AGAUSS terms are commented out).
+set draw_tolerance 1e-6                   ;# relative
+set draws {}
+set draw_prints ""
+
+# Whether the header switches the kit's mismatch on. The last setting counts,
+# and a header without one draws none.
+proc mismatch_drawn {text} {
+    set drawn 0
+    foreach {line value} [regexp -all -inline -line -nocase {^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$} $text] {
+        if {$value ni {0 1}} {
+            error "MC_MM_SWITCH is '$value', not 0 or 1"
+        }
+        set drawn $value
+    }
+    return $drawn
+}
+
+# Print lines for the delvto of every kit device of the probe, as instance x1
+proc draw_prints {text probe} {
+    set prints {}
+    set inside 0
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $probe]} {
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^x} $first] && [llength $words] >= 6 &&
+                  [regexp -nocase {^sky130_fd_pr__[np]fet_01v8$} [lindex $words 5]]} {
+            set model [string tolower [lindex $words 5]]
+            lappend prints "print @m.x1.$first.m$model\[delvto\]"
+        }
+    }
+    if {![llength $prints]} {
+        error "subckt $probe holds no nfet_01v8 or pfet_01v8"
+    }
+    return "set numdgt=12\n[join $prints \n]\n"
+}
+
+# Device and delvto of each printed draw, in the order printed
+proc parse_draws {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*@m\.x1\.(\S+)\[delvto\]\s*=\s*(\S*)\s*$} $line -> device value]} {
+            if {[string first {[delvto]} [string tolower $line]] >= 0} {
+                error "garbled draw line '[string trim $line]'"
+            }
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "delvto '$value' of $device is not a number"
+        }
+        if {[dict exists $values $device]} {
+            error "the draw of $device was printed twice"
+        }
+        dict set values $device $value
+    }
+    if {![dict size $values]} {
+        error "no draw was printed"
+    }
+    return $values
+}
+
+# Every device of a deck's draws against those of the first deck
+proc compare_draws {first draws} {
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $draws]]} {
+        error "the devices [lsort [dict keys $draws]] are not those of the first deck, [lsort [dict keys $first]]"
+    }
+    dict for {device value} $first {
+        set other [dict get $draws $device]
+        if {abs($value - $other) > $::draw_tolerance * max(abs($value), abs($other))} {
+            error "$device drew delvto $other V, against $value V in the first deck"
+        }
+    }
+}
+
+# A probe deck's run: its draws must equal those of the bench's first deck.
+proc run_probe_deck {deck} {
+    set output [run_ngspice $deck]
+    if {[catch {parse_draws $output} draws]} {
+        fail "$deck: $draws"
+    }
+    if {![llength $::draws]} {
+        set ::draws [list $deck $draws]
+    } elseif {[catch {compare_draws [lindex $::draws 1] $draws} message]} {
+        fail "$deck is not the cell of [lindex $::draws 0]: $message"
+    }
+    return $output
 }
 
 # NGSPICE

@@ -268,6 +268,13 @@ proc capped_lines {label margins_by_method} {
             lappend lines "# ${label}$method write butterfly of write [join $capped_writes { and }]:"
             lappend lines "# capped at the sweep window"
         }
+        set lost [lmap write {one zero} {
+            if {[dict exists $margins $write old_state] && ![dict get $margins $write old_state]} {set write} else continue
+        }]
+        if {[llength $lost]} {
+            lappend lines "# ${label}$method write butterfly of write [join $lost { and }]:"
+            lappend lines "# no old state at any noise that the curves reach"
+        }
     }
     return $lines
 }
@@ -278,7 +285,8 @@ proc capped_lines {label margins_by_method} {
 # 1.3 % and 3.9 % in the two cases of tests/test_write.tcl). Otherwise a
 # capped margin counts as the window.
 proc at_edge {geometric noise write} {
-    return [expr {[dict get $geometric $write capped] && ![dict get $noise $write capped]}]
+    return [expr {[dict get $geometric $write capped] && [dict get $geometric $write old_state]
+                  && ![dict get $noise $write capped]}]
 }
 
 proc geometric_value {geometric noise write vdd} {
@@ -364,9 +372,11 @@ proc library_butterfly_lines {geometric noise vdd} {
 }
 
 proc parse_butterfly {text} {
-    set values [parse_values $text {margin_mv capped crossings}]
-    if {[dict get $values capped] ni {0 1}} {
-        error "capped is '[dict get $values capped]', not 0 or 1"
+    set values [parse_values $text {margin_mv capped crossings old_state}]
+    foreach name {capped old_state} {
+        if {[dict get $values $name] ni {0 1}} {
+            error "$name is '[dict get $values $name]', not 0 or 1"
+        }
     }
     return $values
 }
@@ -394,128 +404,99 @@ proc file_prefix {cell kind} {
     return [dict get [write_set $cell $kind] prefix]
 }
 
-# Two intact cells, one per write. Each starts in hold with the old state,
-# takes its column lines from their hold levels to the write values, gets a
-# WL pulse and returns to hold to settle. The pulse width is taken between
-# the 50 % points.
-proc transient_circuit {cell header pulse vdd kind} {
+# One intact cell for one write. It starts in hold with the old state, takes
+# its column lines from their hold levels to the write values, gets a WL
+# pulse and returns to hold to settle. The pulse width is taken between the
+# 50 % points. The two writes run as two decks of the same cell.
+proc transient_circuit {cell header pulse vdd kind write} {
     global edge column_switch wl_start settle
     set wl_end [expr {$wl_start + $edge + $pulse}]
     set release [expr {$wl_end + 2 * $edge}]
     set stop [expr {$release + $edge + $settle}]
-    set deck "* $cell write margin, $kind write
+    set deck "* $cell write margin, $kind write $write
 .include $header
 .include probe.spice
 vvdd vdd 0 $vdd
 [line_sources [idle_levels $cell $kind] $vdd]"
     set hold [state_levels $cell hold]
-    foreach write {one zero} {
-        set nodes [dict create WL wl_$write]
-        dict for {port level} [line_levels $cell $write $kind] {
-            set line [string tolower $port]
-            set before [expr {[dict get $hold $port] * $vdd}]
-            set during [expr {$level * $vdd}]
-            if {$before == $during} {
-                append deck "v${line}_$write ${line}_$write 0 $during\n"
-            } else {
-                append deck "v${line}_$write ${line}_$write 0 pwl(0 $before [seconds $column_switch] $before [seconds [expr {$column_switch + $edge}]] $during [seconds $release] $during [seconds [expr {$release + $edge}]] $before)\n"
-            }
-            dict set nodes $port ${line}_$write
+    set nodes [dict create WL wl_$write]
+    dict for {port level} [line_levels $cell $write $kind] {
+        set line [string tolower $port]
+        set before [expr {[dict get $hold $port] * $vdd}]
+        set during [expr {$level * $vdd}]
+        if {$before == $during} {
+            append deck "v${line}_$write ${line}_$write 0 $during\n"
+        } else {
+            append deck "v${line}_$write ${line}_$write 0 pwl(0 $before [seconds $column_switch] $before [seconds [expr {$column_switch + $edge}]] $during [seconds $release] $during [seconds [expr {$release + $edge}]] $before)\n"
         }
-        append deck "vwl_$write wl_$write 0 pulse(0 $vdd [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1)
-x_$write [port_nodes $cell $nodes] q_$write nq_$write q_$write nq_$write [probe_name $cell]
-"
+        dict set nodes $port ${line}_$write
     }
-    append deck ".ic v(q_one)=0 v(nq_one)=$vdd v(q_zero)=$vdd v(nq_zero)=0\n"
+    append deck "vwl_$write wl_$write 0 pulse(0 $vdd [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1)
+x1 [port_nodes $cell $nodes] q_$write nq_$write q_$write nq_$write [probe_name $cell]
+"
+    set old [expr {$write eq "one" ? "v(q_one)=0 v(nq_one)=$vdd" : "v(q_zero)=$vdd v(nq_zero)=0"}]
+    append deck ".ic $old\n"
     return [dict create text $deck stop $stop]
 }
 
-# One transient of both cells at the WL levels held in level_one and
-# level_zero, with the final Q of each printed as a trial line.
-proc trial_block {number pulse stop} {
+# One transient at the WL level held in level_WRITE, with the final Q
+# printed as a trial line.
+proc trial_block {number write pulse stop} {
     global edge wl_start
-    set text ""
-    foreach write {one zero} {
-        append text "alter @vwl_$write\[pulse\] = \[ 0 \$&level_$write [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1 \]\n"
-    }
-    append text "tran 1p [seconds $stop] 0 10p
-let end_one = v(q_one)\[length(time) - 1\]
-let end_zero = v(q_zero)\[length(time) - 1\]
-echo \"trial $number one level \$&level_one q_end \$&end_one\"
-echo \"trial $number zero level \$&level_zero q_end \$&end_zero\"
+    return "alter @vwl_$write\[pulse\] = \[ 0 \$&level_$write [seconds $wl_start] [seconds $edge] [seconds $edge] [seconds [expr {$pulse - $edge}]] 1 \]
+tran 1p [seconds $stop] 0 10p
+let end_$write = v(q_$write)\[length(time) - 1\]
+echo \"trial $number $write level \$&level_$write q_end \$&end_$write\"
 "
-    return $text
 }
 
-# Bisection of both writes in lock step. The first trial at VDD also gives
-# the delay. A write that fails there is searched between VDD and the cap.
-# Control vectors must not share a node's name (vdd), because after a tran
-# the node's vector hides the one of the same name in the const plot.
-proc bisection_control {pulse stop vdd} {
+# Bisection of one write. The first trial at VDD also gives the delay. A
+# write that fails there is searched between VDD and the cap. Control
+# vectors must not share a node's name (vdd), because after a tran the
+# node's vector hides the one of the same name in the const plot.
+proc bisection_control {write pulse stop vdd} {
     global wl_cap bisection_steps
     set half [expr {$vdd / 2.0}]
+    set wrote [expr {$write eq "one" ? "end_one > threshold" : "end_zero < threshold"}]
+    set node [expr {$write eq "one" ? "q_one" : "nq_zero"}]
     set text ".control
 set num_threads=1
-let supply = $vdd
+${::draw_prints}let supply = $vdd
 let threshold = $half
 let ceiling = $wl_cap
-let level_one = supply
-let level_zero = supply
-let end_one = 0
-let end_zero = 0
-let low_one = 0
-let high_one = supply
-let low_zero = 0
-let high_zero = supply
-let delay_one = 0
-let delay_zero = 0
+let level_$write = supply
+let end_$write = 0
+let low_$write = 0
+let high_$write = supply
+let delay_$write = 0
 "
-    append text [trial_block 1 $pulse $stop]
-    append text "if end_one > threshold
-  meas tran time_one trig v(wl_one) val=$half rise=1 targ v(q_one) val=$half rise=1
-  let delay_one = time_one
-  echo \"delay one \$&delay_one\"
+    append text [trial_block 1 $write $pulse $stop]
+    append text "if $wrote
+  meas tran time_$write trig v(wl_$write) val=$half rise=1 targ v($node) val=$half rise=1
+  let delay_$write = time_$write
+  echo \"delay $write \$&delay_$write\"
 else
-  echo \"delay one none\"
-  let low_one = supply
-  let high_one = ceiling
-end
-if end_zero > threshold
-  echo \"delay zero none\"
-  let low_zero = supply
-  let high_zero = ceiling
-else
-  meas tran time_zero trig v(wl_zero) val=$half rise=1 targ v(nq_zero) val=$half rise=1
-  let delay_zero = time_zero
-  echo \"delay zero \$&delay_zero\"
+  echo \"delay $write none\"
+  let low_$write = supply
+  let high_$write = ceiling
 end
 destroy all
-let level_one = 0
-let level_zero = 0
+let level_$write = 0
 "
-    append text [trial_block 2 $pulse $stop]
-    append text "if high_one eq supply and end_one > threshold
-  let high_one = 0
-end
-if high_zero eq supply and end_zero < threshold
-  let high_zero = 0
+    append text [trial_block 2 $write $pulse $stop]
+    append text "if high_$write eq supply and $wrote
+  let high_$write = 0
 end
 destroy all
 "
     for {set step 1} {$step <= $bisection_steps} {incr step} {
-        append text "let level_one = (low_one + high_one) / 2
-let level_zero = (low_zero + high_zero) / 2
+        append text "let level_$write = (low_$write + high_$write) / 2
 "
-        append text [trial_block [expr {$step + 2}] $pulse $stop]
-        append text "if end_one > threshold
-  let high_one = level_one
+        append text [trial_block [expr {$step + 2}] $write $pulse $stop]
+        append text "if $wrote
+  let high_$write = level_$write
 else
-  let low_one = level_one
-end
-if end_zero < threshold
-  let high_zero = level_zero
-else
-  let low_zero = level_zero
+  let low_$write = level_$write
 end
 destroy all
 "
@@ -524,12 +505,10 @@ destroy all
     return $text
 }
 
-# Write-mode curves at WL = VDD (copies 1 to 4, each with the gates of one
-# inverter on the same forcing source and both storage nodes free, so that
-# one sweep gives all four curves) and the noise copy of each write, whose
-# series sources favour the old state. The curves and each noise search run
-# as decks of their own, because every point of a curve sweep is slow to
-# solve while a noise copy sits in the same circuit.
+# Write-mode curves at WL = VDD and the noise search of each write, whose
+# series sources favour the old state. Each curve and each noise search runs
+# as a deck of its own on the one cell x1, so that a mismatch sample draws
+# the same cell in all of them.
 # Supplies of a write-mode deck at WL = VDD, and the column lines of each
 # write taken from the rails high and low.
 proc write_ports {cell write kind} {
@@ -551,32 +530,23 @@ vlow low 0 0
 "
 }
 
-proc curves_deck {cell header vdd kind} {
-    set deck [write_mode_deck $cell "curves, $kind write" $header $vdd $kind]
-    set one [write_ports $cell one $kind]
-    set zero [write_ports $cell zero $kind]
-    set prefix [file_prefix $cell $kind]
-    set probe [probe_name $cell]
-    # A forced storage node would draw the opposite inverter's current
-    # through the supply resistance that both inverters share, and with the
-    # 6T peer's 1.80 um pull-downs at ff -40 C that coupling folded the
-    # curve of copy 1 back on itself.
-    append deck "x1 $one q1 nq1 q1 force $probe
-x2 $one q2 nq2 force nq2 $probe
-x3 $zero q3 nq3 q3 force $probe
-x4 $zero q4 nq4 force nq4 $probe
+# One transfer curve: the gates of one inverter on the forcing source and
+# both storage nodes free. A forced storage node would draw the opposite
+# inverter's current through the supply resistance that both inverters
+# share, and with the 6T peer's 1.80 um pull-downs at ff -40 C that coupling
+# folded the curve back on itself.
+proc curve_deck {cell header vdd kind write side} {
+    set gates [dict get {left "q force" right "force nq"} $side]
+    set output [dict get {left q right nq} $side]
+    return "[write_mode_deck $cell "$side curve of write $write, $kind write" $header $vdd $kind]x1 [write_ports $cell $write $kind] q nq $gates [probe_name $cell]
 vforce force 0 0
 .control
 set num_threads=1
-dc vforce 0 $vdd 0.002
-wrdata ${prefix}left_one.txt v(q1)
-wrdata ${prefix}right_one.txt v(nq2)
-wrdata ${prefix}left_zero.txt v(q3)
-wrdata ${prefix}right_zero.txt v(nq4)
+${::draw_prints}dc vforce 0 $vdd 0.002
+wrdata [file_prefix $cell $kind]${side}_$write.txt v($output)
 .endc
 .end
 "
-    return $deck
 }
 
 # The noise copy of one write, in a deck of its own: gmin stepping at a
@@ -593,7 +563,7 @@ vnoise noise 0 0
 .nodeset $nodeset
 .control
 set num_threads=1
-dc vnoise $top $bottom $step
+${::draw_prints}dc vnoise $top $bottom $step
 wrdata [file_prefix $cell $kind]${file}_$write.txt v(q) v(nq)
 .endc
 .end
@@ -652,9 +622,12 @@ proc write_margin {cell header pulse vdd kind} {
     set prefix [file_prefix $cell $kind]
     set label [string map {_ " "} $prefix]
 
-    set circuit [transient_circuit $cell $header $pulse $vdd $kind]
-    write_text ${prefix}write_margin.sp "[dict get $circuit text][bisection_control $pulse [dict get $circuit stop] $vdd]"
-    set output [run_ngspice ${prefix}write_margin.sp]
+    set output ""
+    foreach write $writes {
+        set circuit [transient_circuit $cell $header $pulse $vdd $kind $write]
+        write_text ${prefix}write_margin_$write.sp "[dict get $circuit text][bisection_control $write $pulse [dict get $circuit stop] $vdd]"
+        append output [run_probe_deck ${prefix}write_margin_$write.sp]
+    }
     if {[catch {parse_trials $output} parsed]} {
         fail "${label}write margin: $parsed"
     }
@@ -706,11 +679,13 @@ proc write_butterfly {cell header vdd kind} {
     set prefix [file_prefix $cell $kind]
     set label [string map {_ " "} $prefix]
 
-    write_text ${prefix}write_curves.sp [curves_deck $cell $header $vdd $kind]
-    run_ngspice ${prefix}write_curves.sp
     foreach write $writes {
+        foreach side {left right} {
+            write_text ${prefix}curve_${side}_$write.sp [curve_deck $cell $header $vdd $kind $write $side]
+            run_probe_deck ${prefix}curve_${side}_$write.sp
+        }
         write_text ${prefix}noise_$write.sp [noise_deck $cell $header $vdd $write $kind]
-        run_ngspice ${prefix}noise_$write.sp
+        run_probe_deck ${prefix}noise_$write.sp
     }
     set geometric [dict create]
     set noise [dict create]
@@ -734,7 +709,7 @@ proc write_butterfly {cell header vdd kind} {
             set coarse [dict get $restored noise]
             set last [dict get $restored last]
             write_text ${prefix}fine_$write.sp [fine_deck $cell $header $vdd $write $last [fine_window $last] $kind]
-            run_ngspice ${prefix}fine_$write.sp
+            run_probe_deck ${prefix}fine_$write.sp
             if {[catch {read_rows ${prefix}fine_$write.txt} rows]} {
                 fail "${label}fine noise search: $rows"
             }
@@ -766,6 +741,8 @@ proc write_butterfly {cell header vdd kind} {
     return [dict create geometric $geometric noise $noise]
 }
 
+# A mismatch sample computes only what the sampled rows judge: the library
+# write's margin and the cross-checked butterfly.
 proc main {arguments} {
     lassign $arguments cell mode
     if {[llength $arguments] < 1 || [llength $arguments] > 2 || $mode ni {"" margin}} {
@@ -778,19 +755,27 @@ proc main {arguments} {
     set pulse [write_pulse]
     set vdd [dict get $context vdd]
     set header [dict get $context header]
+    set sampled [dict get $context sampled]
 
     foreach kind $kinds {
         set prefix [file_prefix $cell $kind]
-        set margin [write_margin $cell $header $pulse $vdd $kind]
-        figure ${prefix}wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $margin level])}]]
-        if {$prefix eq ""} {
-            figure delay_ps [format %.1f [expr {1e12 * [dict get $margin delay]}]]
+        set xcheck [dict get [write_set $cell $kind] xcheck]
+        if {!$sampled || $prefix eq ""} {
+            set margin [write_margin $cell $header $pulse $vdd $kind]
+            figure ${prefix}wm_mv [format %.1f [expr {1000.0 * ($vdd - [dict get $margin level])}]]
+            if {$prefix eq ""} {
+                figure delay_ps [format %.1f [expr {1e12 * [dict get $margin delay]}]]
+            }
         }
         if {$mode eq "margin"} {
             return
         }
+        if {$sampled && !$xcheck} {
+            puts "# mismatch sample: no [string map {_ " "} $prefix]write butterfly, which no sampled row judges"
+            continue
+        }
         set margins [write_butterfly $cell $header $vdd $kind]
-        if {![dict get [write_set $cell $kind] xcheck]} {
+        if {!$xcheck} {
             puts [join [library_butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd] \n]
         } elseif {[catch {butterfly_lines [dict get $margins geometric] [dict get $margins noise] $vdd $prefix} lines]} {
             fail "[string map {_ " "} $prefix]$lines"

@@ -595,4 +595,136 @@ case write_delay_against_second_deck {the write bench's delay lies within 5 % of
     within_percent [dict get $figures delay_ps] $second 5
 } -result 1
 
+# ONE CELL A SAMPLE
+proc draw_text {values} {
+    set text ""
+    dict for {device value} $values {
+        append text "@m.x1.$device\[delvto\] = $value\n"
+    }
+    return $text
+}
+
+case draws_parsed {printed draws are read by device, and other lines are passed over} -body {
+    parse_draws "Circuit: x\n@m.x1.x0.msky130_fd_pr__nfet_01v8\[delvto\] = -6.35318554849e-02\nv(q) = 1\n@m.x1.x3.msky130_fd_pr__pfet_01v8\[delvto\] = 1.2e-02\n"
+} -result {x0.msky130_fd_pr__nfet_01v8 -6.35318554849e-02 x3.msky130_fd_pr__pfet_01v8 1.2e-02}
+
+case draws_garbled {no draw, a garbled draw, a non-number and a device printed twice all fail} -body {
+    list [catch {parse_draws "v(q) = 1\n"}] \
+        [catch {parse_draws "@m.x1.x0.msky130_fd_pr__nfet_01v8\[delvto\] =\n"}] \
+        [catch {parse_draws "@m.x1.x0.msky130_fd_pr__nfet_01v8\[delvto\] = nan\n"}] \
+        [catch {parse_draws "@m.x1.x0.m\[delvto\] = 1e-3\n@m.x1.x0.m\[delvto\] = 1e-3\n"}] \
+        [catch {parse_draws "@m.x1.x0.m\[delvto\] 1e-3\n"}]
+} -result {1 1 1 1 1}
+
+case draws_tolerance {draws 0.9e-6 apart (relative) are one cell, 1.1e-6 apart are not, in both orders} -body {
+    set first {x0.m 0.0400000 x1.m -0.0200000}
+    list [catch {compare_draws $first {x0.m 0.040000036 x1.m -0.0200000}}] \
+        [catch {compare_draws {x0.m 0.040000036 x1.m -0.0200000} $first}] \
+        [catch {compare_draws $first {x0.m 0.040000044 x1.m -0.0200000}}] \
+        [catch {compare_draws {x0.m 0.040000044 x1.m -0.0200000} $first}] \
+        [catch {compare_draws $first {x0.m 0.04 x1.m -0.020000022}}]
+} -result {0 0 1 1 1}
+
+case draws_devices {a deck whose devices differ from the first deck's fails} -body {
+    list [catch {compare_draws {x0.m 0.04 x1.m 0.02} {x0.m 0.04}}] [catch {compare_draws {x0.m 0.04} {x0.m 0.04 x1.m 0.02}}] \
+        [catch {compare_draws {x0.m 0.04} {x9.m 0.04}}]
+} -result {1 1 1}
+
+case mismatch_switch {the header's last MC_MM_SWITCH decides, none draws nothing, and a garbled one fails} -body {
+    list [mismatch_drawn ".param MC_MM_SWITCH=1\n.option seed=3\n"] [mismatch_drawn ".param mc_mm_switch = 0\n"] \
+        [mismatch_drawn ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=0\n"] [mismatch_drawn ".lib x tt\n"] \
+        [catch {mismatch_drawn ".param MC_MM_SWITCH=on\n"}]
+} -result {1 0 0 0 1}
+
+case draw_prints_devices {every kit device of the probe is printed as a device of x1} -body {
+    set probe [dict get [probe_netlist [read_text [file join $cases probe_unit.spice]] sram11t_unit sram11t_probe] text]
+    set prints [split [string trim [draw_prints $probe sram11t_probe]] \n]
+    list [lindex $prints 0] [llength $prints] [lindex $prints 1] [catch {draw_prints $probe sram6t_probe}]
+} -result {{set numdgt=12} 13 {print @m.x1.x0.msky130_fd_pr__pfet_01v8[delvto]} 1}
+
+# The read and the write bench in mismatch sample 36 at tt 125 C, with
+# signoff's header of that sample and its ngspice settings. Every deck that
+# a bench wrote must have drawn the same cell.
+proc sample_header {dir} {
+    set header [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [read_text [file join $::cases header_tt_125_sample_36.spice]]]
+    write_text [file join $dir header.spice] $header
+    write_text [file join $dir .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n]\n
+}
+
+proc run_sample {bench args} {
+    set dir [file join $::work sample_$bench]
+    file delete -force $dir
+    file mkdir $dir
+    sample_header $dir
+    set environment [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=[file join $dir header.spice] \
+        SIGNOFF_NETLIST=[extracted sram11t_unit] SIGNOFF_VDD=1.8 SIGNOFF_TEMP=125 SIGNOFF_CORNER=tt_125 \
+        SIGNOFF_SEED=36 SIGNOFF_WRITE_PULSE=1e-9]
+    set output [exec env {*}$environment tclsh [file join $::repo benches $bench.tcl] sram11t_unit {*}$args]
+    return [list $dir $output]
+}
+
+# Draws of every deck's log in a folder, against the first deck's
+proc folder_draws {dir} {
+    set decks [lsort [glob -directory $dir *.sp]]
+    set first ""
+    set spread 0.0
+    foreach deck $decks {
+        set draws [parse_draws [read_text [file rootname $deck].log]]
+        if {$first eq ""} {
+            set first $draws
+            continue
+        }
+        compare_draws $first $draws
+        dict for {device value} $first {
+            set spread [expr {max($spread, abs($value - [dict get $draws $device]))}]
+        }
+    }
+    set distinct [llength [lsort -unique -real [dict values $first]]]
+    return [list [llength $decks] $distinct $spread]
+}
+
+case sample_one_cell {every deck of a read and of a write sample draws the same cell, and mismatch acts} -body {
+    set result {}
+    foreach {bench arguments names} {dc_margin read {snm_mv xcheck_ratio} write {} {wm_mv delay_ps uncut_butterfly_mv xcheck_ratio}} {
+        lassign [run_sample $bench {*}$arguments] dir output
+        puts "$bench sample 36 at tt 125 C:\n$output"
+        lassign [folder_draws $dir] decks distinct spread
+        set values [parse_values $output $names]
+        set ratio [dict get $values xcheck_ratio]
+        lappend result $decks [expr {$distinct > 6}] [expr {$spread == 0.0}] [expr {$ratio >= 0.9 && $ratio <= 1.11}] \
+            [lsort [lmap line [split $output \n] {if {[regexp {^(\w+) = } $line -> name]} {set name} else continue}]]
+    }
+    return $result
+} -result {6 1 1 1 {snm_mv xcheck_ratio} 10 1 1 1 {delay_ps uncut_butterfly_mv wm_mv xcheck_ratio}}
+
+# Two copies of the probe in one deck of the same sample are two cells, so
+# the comparison above can fail.
+case sample_two_copies {two copies in one deck draw different cells} -body {
+    set dir [file join $::work sample_copies]
+    file delete -force $dir
+    file mkdir $dir
+    sample_header $dir
+    set probe [probe_netlist [read_text [extracted sram11t_unit]] sram11t_unit sram11t_probe]
+    write_text [file join $dir probe.spice] [dict get $probe text]
+    set prints [draw_prints [dict get $probe text] sram11t_probe]
+    write_text [file join $dir copies.sp] "* two copies
+.include header.spice
+.include probe.spice
+vvdd vdd 0 1.8
+x1 vdd vdd vdd vdd vdd 0 0 vdd 0 q1 nq1 q1 nq1 sram11t_probe
+x2 vdd vdd vdd vdd vdd 0 0 vdd 0 q2 nq2 q2 nq2 sram11t_probe
+.control
+${prints}[string map {.x1. .x2.} [join [lrange [split $prints \n] 1 end] \n]].endc
+.end
+"
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice -b copies.sp 2>@1} output
+    cd $here
+    set second [parse_draws [string map {@m.x2. @m.x1.} [join [lsearch -all -inline [split $output \n] {@m.x2.*}] \n]]]
+    set first [parse_draws [join [lsearch -all -inline [split $output \n] {@m.x1.*}] \n]]
+    list [dict size $first] [catch {compare_draws $first $second}]
+} -result {11 1}
+
 finish

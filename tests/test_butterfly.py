@@ -422,6 +422,84 @@ class Write(unittest.TestCase):
         self.assertLess(butterfly.write_margin(weak, strong, "q1")["margin"], 0.0)
 
 
+# OLD STATE
+# A write-mode eye with its crossing at u = -0.9 V (the written Q=1) and a
+# neck of 0.3 V at u = 0 between 0.4 V towards the crossing and 0.5 V at the
+# data edge. The written-high node is 1.5 V except where a test lowers it.
+
+class OldState(unittest.TestCase):
+    half = VDD / 2
+
+    def eye(self, low_at, low_level):
+        grid = np.linspace(-1.0, 1.0, 2001)
+        gap = np.interp(grid, [-1.0, -0.9, -0.5, 0.0, 1.0], [-0.1, 0.0, 0.4, 0.3, 0.5])
+        node = np.full(grid.size, 1.5)
+        node[np.argmin(np.abs(grid - low_at))] = low_level
+        return grid, gap, node
+
+    def margin(self, written, low_at, low_level):
+        grid, gap, node = self.eye(low_at, low_level)
+        if written == "q0":
+            # The mirror image in u, with the written Q=0 at the high-u end
+            grid, gap, node = -grid[::-1], gap[::-1], node[::-1]
+        return butterfly.write_margins(grid, gap, written, node, self.half)
+
+    def test_node_at_half_on_the_branch_keeps_the_neck(self):
+        for written, low_at in (("q1", 0.5), ("q0", 0.5)):
+            with self.subTest(written=written):
+                kept = self.margin(written, low_at, self.half - 0.001)
+                self.assertEqual((kept["capped"], kept["old_state"]), (False, True))
+                self.assertAlmostEqual(kept["margin"], 0.3 / 2 ** 0.5, places=9)
+                lost = self.margin(written, low_at, self.half + 0.001)
+                self.assertEqual((lost["capped"], lost["old_state"]), (True, False))
+                self.assertAlmostEqual(lost["margin"], 0.5 / 2 ** 0.5, places=9)
+
+    def test_node_low_between_neck_and_crossing_is_not_the_old_state(self):
+        for written, low_at in (("q1", -0.3), ("q0", -0.3)):
+            with self.subTest(written=written):
+                result = self.margin(written, low_at, 0.1)
+                self.assertEqual((result["capped"], result["old_state"]), (True, False))
+
+    def test_sweeps_to_different_tops_fail(self):
+        left, right = sweep(inverter(scale=0.45)), sweep(inverter())
+        right[-1, 0] = VDD + 0.01
+        with self.assertRaisesRegex(butterfly.CurveError, "not both at VDD"):
+            butterfly.write_margin(left, right, "q0")
+
+
+# Write-mode curves from the write bench on the extracted unit, in the
+# clean-clone CI run at d9d3b51, copied unchanged. With a footer cut, the
+# eye at sf has a neck where the noise search finds no old state up to
+# 1.8 V (1305.9 mV at -40 C, 1561.2 mV at 125 C, as printed then). The
+# uncut write at tt 27 C has its neck at 668.5 mV beside a noise search of
+# 665.5 mV.
+WRITE_CASES = {
+    "library_write_sf_m40": (True, False, None),
+    "library_write_sf_125": (True, False, None),
+    "uncut_write_tt_27": (False, True, (0.6685, 0.6703)),
+}
+
+
+class SimulatedWrites(unittest.TestCase):
+    def test_old_state_of_simulated_writes(self):
+        for name, (capped, old_state, margins) in WRITE_CASES.items():
+            for index, (write, written) in enumerate((("one", "q1"), ("zero", "q0"))):
+                with self.subTest(name=name, write=write):
+                    left = butterfly.read_curve(os.path.join(CASES, f"{name}_left_{write}.txt"))
+                    right = butterfly.read_curve(os.path.join(CASES, f"{name}_right_{write}.txt"))
+                    result = butterfly.write_margin(left, right, written)
+                    self.assertEqual((result["capped"], result["old_state"]), (capped, old_state))
+                    if margins:
+                        self.assertAlmostEqual(result["margin"], margins[index], delta=1e-4)
+
+    def test_library_write_prints_capped(self):
+        done = run("--write", "q1", os.path.join(CASES, "library_write_sf_m40_left_one.txt"),
+                   os.path.join(CASES, "library_write_sf_m40_right_one.txt"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        values = parse(done.stdout)
+        self.assertEqual((values["capped"], values["old_state"]), ("1", "0"))
+
+
 # SIMULATED CURVES
 # Curves from benches/dc_margin.tcl with the loop broken at the gates, on the
 # schematic cell that sizing/size_cell.tcl generates, 2 mV steps, VDD 1.8 V.
@@ -533,9 +611,10 @@ class CommandLine(unittest.TestCase):
         weak = save(self.directory.name, "weak.txt", sweep(inverter(scale=0.45)))
         done = run("--write", "q0", weak, self.good)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertRegex(done.stdout, r"^margin_mv = \d+\.\d\d\ncapped = 0\ncrossings = 1\n$")
+        self.assertRegex(done.stdout, r"^margin_mv = \d+\.\d\d\ncapped = 0\ncrossings = 1\nold_state = 1\n$")
         held = save(self.directory.name, "held.txt", sweep(inverter(scale=0.7)))
-        self.assertRegex(run("--write", "q0", held, self.good).stdout, r"^margin_mv = -\d+\.\d\d\ncapped = 0\ncrossings = 3\n$")
+        self.assertRegex(run("--write", "q0", held, self.good).stdout,
+                         r"^margin_mv = -\d+\.\d\d\ncapped = 0\ncrossings = 3\nold_state = 1\n$")
 
     def test_bad_input_fails_quietly(self):
         names = ["garbled.txt", "empty.txt", "one_column.txt", "nan.txt", "descending.txt", "two_points.txt"]

@@ -153,10 +153,23 @@ case footers_unknown {an unknown footer set fails} -body {
 } -result error
 
 proc footer_sources {footers} {
-    set text [dict get [transient_circuit sram11t_unit header.spice 1e-9 1.8 $footers] text]
+    set text ""
+    foreach write {one zero} {
+        append text [dict get [transient_circuit sram11t_unit header.spice 1e-9 1.8 $footers $write] text]
+    }
     lmap line [lsearch -all -inline -regexp [split $text \n] {^v(lw|rw)_}] {
         lrange $line 0 3
     }
+}
+
+proc curve_decks {cell kind} {
+    set text ""
+    foreach write {one zero} {
+        foreach side {left right} {
+            append text [curve_deck $cell header.spice 1.8 $kind $write $side]
+        }
+    }
+    return $text
 }
 
 case transient_uncut {the uncut transient holds LW and RW at VDD} -body {
@@ -168,12 +181,12 @@ case transient_library {the library transient takes LW low for write 1 and RW lo
 } -result {{vlw_one lw_one 0 pwl(0} {vrw_one rw_one 0 1.8} {vlw_zero lw_zero 0 1.8} {vrw_zero rw_zero 0 pwl(0}}
 
 case uncut_files {the uncut decks write their vectors under the uncut_ prefix} -body {
-    set text "[curves_deck sram11t_unit header.spice 1.8 uncut][noise_deck sram11t_unit header.spice 1.8 one uncut][noise_deck sram11t_unit header.spice 1.8 zero uncut][fine_deck sram11t_unit header.spice 1.8 one {0.7 0.75 0.2} 0.68 uncut]"
+    set text "[curve_decks sram11t_unit uncut][noise_deck sram11t_unit header.spice 1.8 one uncut][noise_deck sram11t_unit header.spice 1.8 zero uncut][fine_deck sram11t_unit header.spice 1.8 one {0.7 0.75 0.2} 0.68 uncut]"
     lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
 } -result {uncut_left_one.txt uncut_right_one.txt uncut_left_zero.txt uncut_right_zero.txt uncut_noise_one.txt uncut_noise_zero.txt uncut_fine_one.txt}
 
 case library_files {the library decks keep their vector names} -body {
-    set text "[curves_deck sram11t_unit header.spice 1.8 library][noise_deck sram11t_unit header.spice 1.8 one library][noise_deck sram11t_unit header.spice 1.8 zero library][fine_deck sram11t_unit header.spice 1.8 zero {0.7 0.2 0.75} 0.68 library]"
+    set text "[curve_decks sram11t_unit library][noise_deck sram11t_unit header.spice 1.8 one library][noise_deck sram11t_unit header.spice 1.8 zero library][fine_deck sram11t_unit header.spice 1.8 zero {0.7 0.2 0.75} 0.68 library]"
     lmap {word file} [regexp -all -inline {wrdata (\S+)} $text] {set file}
 } -result {left_one.txt right_one.txt left_zero.txt right_zero.txt noise_one.txt noise_zero.txt fine_zero.txt}
 
@@ -186,13 +199,13 @@ case ports_6t {the 6T column map of both writes} -body {
 } -result {{high low wl vdd 0} {low high wl vdd 0}}
 
 case transient_6t {the 6T transient takes NBL low for write 1 and BL low for write 0, and drives no 11T line} -body {
-    set text [dict get [transient_circuit sram6t_unit header.spice 1e-9 1.8 library] text]
+    set text "[dict get [transient_circuit sram6t_unit header.spice 1e-9 1.8 library one] text][dict get [transient_circuit sram6t_unit header.spice 1e-9 1.8 library zero] text]"
     list [lmap line [lsearch -all -inline -regexp [split $text \n] {^v}] {lrange $line 0 3}] \
         [lsearch -all -inline -regexp [split $text \n] {^x}]
-} -result {{{vvdd vdd 0 1.8} {vbl_one bl_one 0 1.8} {vnbl_one nbl_one 0 pwl(0} {vwl_one wl_one 0 pulse(0} {vbl_zero bl_zero 0 pwl(0} {vnbl_zero nbl_zero 0 1.8} {vwl_zero wl_zero 0 pulse(0}} {{x_one bl_one nbl_one wl_one vdd 0 q_one nq_one q_one nq_one sram6t_probe} {x_zero bl_zero nbl_zero wl_zero vdd 0 q_zero nq_zero q_zero nq_zero sram6t_probe}}}
+} -result {{{vvdd vdd 0 1.8} {vbl_one bl_one 0 1.8} {vnbl_one nbl_one 0 pwl(0} {vwl_one wl_one 0 pulse(0} {vvdd vdd 0 1.8} {vbl_zero bl_zero 0 pwl(0} {vnbl_zero nbl_zero 0 1.8} {vwl_zero wl_zero 0 pulse(0}} {{x1 bl_one nbl_one wl_one vdd 0 q_one nq_one q_one nq_one sram6t_probe} {x1 bl_zero nbl_zero wl_zero vdd 0 q_zero nq_zero q_zero nq_zero sram6t_probe}}}
 
 case curves_6t {the 6T write-mode deck has supplies, WL and the two rails only} -body {
-    set text [curves_deck sram6t_unit header.spice 1.8 library]
+    set text [curve_deck sram6t_unit header.spice 1.8 library one left]
     lmap line [lsearch -all -inline -regexp [split $text \n] {^v}] {lindex $line 0}
 } -result {vvdd vwl vhigh vlow vforce}
 
@@ -317,10 +330,18 @@ case peer_steep_end {a fine end more than a coarse step under a coarse jump is k
     return $result
 } -result {0.5750 0.5635 1 0 1 0.5850 0.5655 1 0 1}
 
-case curves_loop_broken {each curve copy drives one inverter's gates from force and leaves both storage nodes free} -body {
-    set text [curves_deck sram6t_unit header.spice 1.8 library]
+case curves_loop_broken {each curve deck drives one inverter's gates from force and leaves both storage nodes free} -body {
+    set text [curve_decks sram6t_unit library]
     lmap line [lsearch -all -inline -regexp [split $text \n] {^x}] {lrange $line 6 9}
-} -result {{q1 nq1 q1 force} {q2 nq2 force nq2} {q3 nq3 q3 force} {q4 nq4 force nq4}}
+} -result {{q nq q force} {q nq force nq} {q nq q force} {q nq force nq}}
+
+case one_cell_a_deck {every deck of the bench holds the one cell x1} -body {
+    set text "[curve_decks sram11t_unit uncut][noise_deck sram11t_unit header.spice 1.8 one uncut][fine_deck sram11t_unit header.spice 1.8 zero {0.7 0.2 0.75} 0.68 uncut]"
+    foreach write {one zero} {
+        append text [dict get [transient_circuit sram11t_unit header.spice 1e-9 1.8 library $write] text]
+    }
+    lsort -unique [lmap line [lsearch -all -inline -regexp [split $text \n] {^x}] {lindex $line 0}]
+} -result x1
 
 case noise_rows_columns {a noise file of two columns or of unequal sweep columns fails} -body {
     set path [file join [new_folder] noise_rows]
@@ -333,8 +354,9 @@ case noise_rows_columns {a noise file of two columns or of unequal sweep columns
 } -result {1 1}
 
 # WRITE BUTTERFLY
-proc margins {one one_capped zero zero_capped} {
-    return [dict create one [dict create margin_mv $one capped $one_capped] zero [dict create margin_mv $zero capped $zero_capped]]
+proc margins {one one_capped zero zero_capped {one_old 1} {zero_old 1}} {
+    return [dict create one [dict create margin_mv $one capped $one_capped old_state $one_old] \
+        zero [dict create margin_mv $zero capped $zero_capped old_state $zero_old]]
 }
 
 proc ratio {geometric noise} {
@@ -424,6 +446,15 @@ case library_lines {the library write butterfly prints its capped lines and no r
     library_butterfly_lines [margins 1596 1 1598 1] [margins 1800 1 1800 1] 1.8
 } -result {{# geometric write butterfly of write one and zero:} {# capped at the sweep window} {# noise write butterfly of write one and zero:} {# capped at the sweep window} {butterfly_mv = 1800.0}}
 
+case library_lines_no_old_state {a geometry without the old state is named and counts as the window} -body {
+    library_butterfly_lines [margins 1354.3 1 1596 1 0 1] [margins 1800 1 1800 1] 1.8
+} -result {{# geometric write butterfly of write one and zero:} {# capped at the sweep window} {# geometric write butterfly of write one:} {# no old state at any noise that the curves reach} {# noise write butterfly of write one and zero:} {# capped at the sweep window} {butterfly_mv = 1800.0}}
+
+case no_old_state_not_at_edge {a capped geometry without the old state beside a found noise is the window, not the data edge} -body {
+    list [lrange [butterfly_lines [margins 620 1 700 0 0 1] [margins 600 0 690 0] 1.8] end-1 end] \
+        [lrange [butterfly_lines [margins 620 1 700 0 1 1] [margins 600 0 690 0] 1.8] end-1 end]
+} -result {{{butterfly_mv = 700.0} {xcheck_ratio = 1.0145}} {{butterfly_mv = 620.0} {xcheck_ratio = 1.0333}}}
+
 case library_lines_least {the library butterfly_mv is the lesser margin, in both orders} -body {
     list [lindex [library_butterfly_lines [margins 700 0 1598 1] [margins 1800 1 1800 1] 1.8] end] \
         [lindex [library_butterfly_lines [margins 1596 1 700 0] [margins 1800 1 1800 1] 1.8] end]
@@ -435,7 +466,7 @@ case library_old_state_capped {a capped negative geometric margin is the bottom 
 
 case bistable_stub {a negative geometric margin prints a negative butterfly_mv} -body {
     set stub [parse_butterfly [read_text [file join $cases butterfly_bistable.out]]]
-    set lines [butterfly_lines [dict create one $stub zero [dict create margin_mv 1800 capped 1]] [margins -480 0 1800 1] 1.8]
+    set lines [butterfly_lines [dict create one $stub zero [dict create margin_mv 1800 capped 1 old_state 1]] [margins -480 0 1800 1] 1.8]
     set values [parse_values [join $lines \n] {butterfly_mv xcheck_ratio}]
     list [expr {[dict get $values butterfly_mv] < 0}] [dict get $values butterfly_mv] [dict get $values xcheck_ratio]
 } -result {1 -512.3 1.0673}
@@ -492,6 +523,34 @@ case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a rati
     expr {$value >= 0.9 && $value <= 1.11}
 } -result 1
 
+# Uncut write curves and fine noise sweeps of mismatch sample 36 at tt
+# 125 C, from the write bench on its one-cell decks, run in a folder that
+# held signoff's header of that sample, its ngspice settings and the
+# extraction of the clean-clone CI run at d9d3b51, copied unchanged. When the
+# curves and the noise search came from different random cells, the same
+# sample gave write 0 606.2 mV by geometry against 677.5 mV by noise.
+case sample_36_one_cell {the uncut writes of sample 36 stay finite and give a ratio inside the band} -body {
+    set folder [new_folder]
+    foreach write {one zero} {
+        foreach half {left right} {
+            file copy [file join $cases uncut_sample_36_tt_125_${half}_$write.txt] [file join $folder uncut_${half}_$write.txt]
+        }
+    }
+    set here [pwd]
+    cd $folder
+    set geometric [dict create one [run_butterfly one uncut_] zero [run_butterfly zero uncut_]]
+    cd $here
+    set noise {}
+    foreach write {one zero} {
+        set end [state_end [read_rows [file join $cases uncut_sample_36_tt_125_fine_$write.txt]]]
+        lappend noise [expr {1000.0 * [dict get $end noise]}] 0
+    }
+    set lines [butterfly_lines $geometric [margins {*}$noise] 1.8 uncut_]
+    set value [lindex [split [lindex $lines end] " "] end]
+    list [dict get $geometric one capped] [dict get $geometric zero capped] [lrange $lines end-3 end-2] \
+        [expr {$value >= 0.9 && $value <= 1.11}]
+} -result {0 0 {{# uncut write one: geometric 640.5 mV, noise 637.5 mV} {# uncut write zero: geometric 680.2 mV, noise 677.5 mV}} 1}
+
 # Write curves of the 6T peer at WL = VDD from the write bench at fs 125 C
 # on the extraction of a sweep candidate with PD1 and PD2 at 2.00/0.15 um
 # (PG and PU 0.42/0.15 um), 2026-12-25, copied unchanged. Both eyes narrow
@@ -515,8 +574,13 @@ case peer_edge_neck {the 6T writes of a wide pull-down at fs 125 C give a ratio 
 } -result {1 {butterfly_mv = 518.8} 1}
 
 case butterfly_garbled {a butterfly output with capped not 0 or 1 fails} -body {
-    fails {parse_butterfly "margin_mv = 12\ncapped = yes\ncrossings = 1"}
+    fails {parse_butterfly "margin_mv = 12\ncapped = yes\ncrossings = 1\nold_state = 1"}
 } -result error
+
+case butterfly_old_state_garbled {a butterfly output without old_state, or with it not 0 or 1, fails} -body {
+    list [fails {parse_butterfly "margin_mv = 12\ncapped = 0\ncrossings = 1"}] \
+        [fails {parse_butterfly "margin_mv = 12\ncapped = 0\ncrossings = 1\nold_state = 2"}]
+} -result {error error}
 
 # BENCH AT TT AND 27 C
 set bench_run {}
