@@ -35,7 +35,7 @@ TILES = sram11t_col16 sram11t_tile8 sram11t_tile16
 TILE_NETLISTS = $(TILES:%=tiles/%.spice)
 TILE_GDS = $(TILES:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tiles sizing test clean
+.PHONY: all netlists layouts tiles sizing test characterise clean
 
 all: netlists layouts tiles
 
@@ -117,9 +117,25 @@ test: all
 	tclsh tests/test_benches.tcl
 	tclsh tests/test_write.tcl
 	tclsh tests/test_periphery.tcl
+	tclsh tests/test_characterise.tcl
 	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
 	echo "sign-off run: $$(( $$(date +%s) - start )) s"; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CHARACTERISATION
+# CI runs write_timing at tt_27 only. This runs it at every corner of the
+# limits file, about 30 core-minutes, and writes its report.
+LIMITS = signoff/sram11t.limits.toml
+CHARACTERISE_OUT = build/characterise/write_timing
+CHARACTERISE_JOBS ?=
+
+characterise: all
+	@corners=$$(tclsh characterise/write_timing.tcl -corners $(LIMITS)) || exit 1; \
+	command="signoff sim $(SIGNOFF) write_timing$(if $(CHARACTERISE_JOBS), -j $(CHARACTERISE_JOBS)) --corner $$corners --out $(CHARACTERISE_OUT)"; \
+	echo "$$command"; start=$$(date +%s); \
+	$$command || exit 1; \
+	echo "characterise run: $$(( $$(date +%s) - start )) s"; \
+	tclsh characterise/write_timing.tcl -limits $(LIMITS) -command "$$command" $(CHARACTERISE_OUT)/spec/values.csv doc/write_timing.rst
 
 clean:
 	rm -rf build
