@@ -237,9 +237,10 @@ cell and its benches.
        and the datasheet use these limits.
      - Partly built. The write_path bench writes with one WE pulse per
        write, and write_timing measures the WE low time that re-arms P and
-       the setup and hold of D and WL at three corners; doc/protocol.rst
-       states the limits. Not built yet: the pattern bench, the Verilog
-       model, Liberty and the datasheet.
+       the setup and hold of D and WL at tt_27 in CI and at all eleven
+       corners in ``make characterise`` (doc/write_timing.rst);
+       doc/protocol.rst states the limits. Not built yet: the pattern bench,
+       the Verilog model, Liberty and the datasheet.
    * - Precharging RBL during a write makes the precharge fight the write
        driver, because the same PCB drives the BL and NBL pull-ups. Every
        column then draws static current while WE is high, and the low bit line
@@ -331,3 +332,87 @@ cell and its benches.
        beside a noise search that finds the old state is taken at the data
        edge; tests/test_write.tcl holds both pairs (uncut_edge_neck and
        peer_edge_neck).
+
+Cases from the third review
+---------------------------
+
+The third round came after the periphery landed. Cases 1 to 3 and 8 are
+measurements of that review, cases 4 to 7 came from a reading of the
+changed plan. This release answers cases 1 to 3 and 7; the others concern
+benches and studies that are not built yet.
+
+.. list-table:: Cases from the third review
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1: A Monte Carlo sample's butterfly joined two random cells, because
+       ngspice draws mismatch for each instance and the curve decks took
+       the two curves from two copies, the noise searches from a third and
+       the two writes from two more. The read cross-check over CI's 80
+       samples spanned 0.9417 to 1.0638.
+     - serious
+     - Every deck of the hold, read, half-select and write benches holds the
+       one cell x1, prints the delvto of its devices, and the bench fails
+       when a deck's draws differ from the first deck's. The own rows
+       read_xcheck_mc and write_xcheck_mc hold every sample's ratio to 0.9
+       to 1.11.
+     - Built. tests/test_benches.tcl runs the read and the write bench in
+       sample 36 at tt_125 and compares the draws of every deck's log, and
+       shows that two copies in one deck draw different cells. In the
+       clean-clone CI run at 666b519 the read ratio spans 0.9998 to 1.0022
+       and the write ratio 1.0026 to 1.0053 over the 80 samples
+       (doc/signalling.rst).
+   * - 2: The write cross-check fell to 0.8948 in sample 36 at tt_125
+       (uncut write 0: geometric 606.2 mV, noise 677.5 mV), and no row
+       judged a sample's cross-check.
+     - serious
+     - Case 1's fix. The curves keep their sweep from 0 to VDD.
+     - Built. Sample 36 gives 680.2 against 677.5 mV (ratio 1.0047), and its
+       curves and fine noise sweeps are the case sample_36_one_cell of
+       tests/test_write.tcl, which must stay finite and inside the band.
+   * - 3: CI took 67 core-minutes before any tile existed, of which the
+       write bench's samples spent about half on figures that no sampled
+       row judges, and write_timing ran at three corners.
+     - serious
+     - A write sample computes only the library margin and the uncut
+       butterfly. write_timing runs at tt_27 in CI and at every corner in
+       ``make characterise``, which writes doc/write_timing.rst.
+     - Built. README.md gives the clean-clone CI run's wall time on 8 and
+       on 2 cores, its core-minutes and the cost of each bench.
+   * - 4 and 5: The pattern on tile16 costs about 173 core-minutes for the
+       13 runs that CI needs, and the trimmed array with its ring, taps and
+       buffers 30 to 39.
+     - serious
+     - CI judges the pattern on sram11t_trim within 40 core-minutes, and
+       tile16 runs outside CI.
+     - Not built yet (pending rows library:tile:sram11t_trim and
+       library:bench:pattern).
+   * - 6: The crossing of the passives against the transistor corner
+       changes nothing through signoff's res and cap keys.
+     - moderate
+     - The crossings study scales a copy of the extracted netlist by the
+       kit's ratios.
+     - Not built yet (pending row library:study:crossings).
+   * - 7: The library write's butterfly was not capped at sf (1305.9 mV at
+       sf_m40, 1561.2 mV at sf_125), because the geometry took a fold
+       between two states that both hold the written data for a margin.
+     - moderate
+     - butterfly.py follows the state that appears at the neck towards the
+       data edge and keeps the neck only where the node on the bit line
+       that the write takes high comes down to VDD/2, the noise search's
+       own test. A sign test on Q - NQ within the swept curves would cap
+       the uncut write at every corner, so it is not used.
+     - Built. tests/test_butterfly.py holds the sf_m40 and sf_125 curves,
+       which must print capped with old_state = 0, the uncut tt_27 curves,
+       which must stay finite, and synthetic eyes with the node 1 mV on
+       each side of VDD/2. write_butterfly is capped at all eleven corners
+       in the run at 666b519.
+   * - 8: The RBL bench held the 15 unselected cells at the data that
+       helps the discharge.
+     - moderate
+     - The 15 other cells store Q = 1 for the delay.
+     - Not built yet (pending row library:bench:rbl).

@@ -67,21 +67,22 @@ and RW at 1.
    * - D and WL setup to WE rising
      - 0 ns
      - The write still succeeds with D arriving up to 2.15 ns and WL up to
-       2.02 ns after WE rises (write_timing at ff_m40, the shortest P), so
-       a setup of 0 keeps at least 2 ns of margin.
+       2.02 ns after WE rises (write_timing at ff_m40, the shortest P and
+       the worst of the eleven corners in doc/write_timing.rst), so a setup
+       of 0 keeps at least 2 ns of margin.
    * - D and WL hold after WE rising
      - 4.5 ns
      - P ends at most 3.98 ns after WE rises (371.0 ps start at ss_m40,
        3621.3 ps width at ss_125). The searched holds are shorter (D
-       3.63 ns, WL 1.00 ns at ss_125) because the write is complete before
-       P ends.
+       3.63 ns at ss_125, WL 1.13 ns at ss_m40, the worst corners in
+       doc/write_timing.rst) because the write is complete before P ends.
    * - WE high time
      - at least 4.5 ns
      - P is WE AND the delayed, inverted WE, so a WE that falls early cuts P.
    * - WE low time
      - at least 4.5 ns
-     - P comes back to 95 % of its width after 2.35 ns (ff_m40), 2.91 ns
-       (tt_27) and 3.94 ns (ss_125) of WE low.
+     - P comes back to 95 % of its width after 2.35 ns (ff_m40) to
+       3.94 ns (ss_125) of WE low (doc/write_timing.rst).
 
 P starts 279.0 ps (ff_125) to 371.0 ps (ss_m40) after WE rises and lasts
 2127.5 ps (ff_m40) to 3621.3 ps (ss_125). The cells' word line rises 46.6 ps
@@ -143,11 +144,12 @@ The own rows of ``signoff/sram11t.toml`` hold the figures that the tile
 needs at every corner: P at least 1 ns and under 17.9 ns, the word line
 window at least 1 ns with both edges inside the driven window, no failed
 write, the keeper at least ten times the leakage, the read stack at least
-twice the keeper, RBL held above the trip point, and the restore within
-1.5 ns. The setup, hold and re-arm searches cost about 35 transients of the
-loaded tile each, so they run at tt_27, ff_m40 and ss_125 only, as printed
-rows. ``tests/test_periphery.tcl`` compares P's width with the delay
-chain's measured gate delays, the keeper ratios, the trip point and the
-sense delay with single kit devices, and the restore time with C dV / I at
-one corner each. The setup, hold and re-arm searches have no second method
-yet.
+twice the keeper, RBL held above the trip point, and the restore within 1.5
+ns. The setup, hold and re-arm searches cost about 35 transients of the
+loaded tile each, so CI runs them at tt_27 only, as printed rows, and ``make
+characterise`` runs them at all eleven corners and writes
+doc/write_timing.rst. ``tests/test_periphery.tcl`` compares P's width with
+the delay chain's measured gate delays, the keeper ratios, the trip point
+and the sense delay with single kit devices, and the restore time with C dV
+/ I at one corner each. The setup, hold and re-arm searches have no second
+method yet.

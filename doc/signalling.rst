@@ -127,20 +127,31 @@ How the butterflies are taken
 -----------------------------
 
 benches/dc_margin.tcl takes each transfer curve with the loop broken at the
-gates: the probe subcircuit's copy drives one inverter's gates from a
-source and leaves its output free, and one sweep of that source gives both
-curves from two copies. The earlier benches forced a storage node of the
-intact cell, so the opposite inverter drove tens of uA into the source
-through the supply resistance that both inverters share on the extracted
-netlist, which made the extracted hold SNM about 1 % optimistic. With the
-loop broken, the hold and read cross-check ratios (butterfly SNM over the
-DC noise-injection flip voltage) of the run above lie between 0.9995
-(fs_125) and 1.0021 (sf_125), against 1.0068 to 1.0116 with the node
-forced at the first sizes. Each noise search runs its stored state in a
-deck of its own, because gmin stepping at the flip of one copy re-solves
-the whole circuit: with both copies in one deck, a read run at tt_m40 (a
-mismatch sample) had the Q = 0 copy flip together with the Q = 1 copy,
-27 mV before its flip in the coarse sweep.
+gates: the probe subcircuit drives one inverter's gates from a source and
+leaves its output free, one deck for each curve. The earlier benches forced
+a storage node of the intact cell, so the opposite inverter drove tens of uA
+into the source through the supply resistance that both inverters share on
+the extracted netlist, which made the extracted hold SNM about 1 %
+optimistic. With the loop broken, the hold and read cross-check ratios
+(butterfly SNM over the DC noise-injection flip voltage) of the run above
+lie between 0.9995 (fs_125) and 1.0021 (sf_125), against 1.0068 to 1.0116
+with the node forced at the first sizes. Each noise search runs its stored
+state in a deck of its own, because gmin stepping at the flip of one copy
+re-solves the whole circuit: with both copies in one deck, a read run at
+tt_m40 (a mismatch sample) had the Q = 0 copy flip together with the Q = 1
+copy, 27 mV before its flip in the coarse sweep.
+
+Every deck of the hold, read, half-select and write benches holds exactly
+one copy of the cell, x1. ngspice draws the kit's mismatch for each device
+instance in the order in which it reads the instances, so two copies in one
+deck are two random cells, while the first copy of every deck of a sample
+draws the same values. Each deck prints the delvto of every device of x1
+before its analysis (the kit's only mismatch parameter of nfet_01v8 and
+pfet_01v8), and the bench fails when a deck's draws differ from the first
+deck's by more than 1e-6 of their value. Until this was done, the curve
+decks took the two curves from two copies and the noise searches ran on a
+third, so a mismatch sample's butterfly joined two random cells; the section
+on mismatch samples below gives the figures before and after.
 
 WL half-select
 --------------
@@ -214,11 +225,26 @@ gate noise holds the old state: the write butterfly and its noise search
 both reach the end of their range, and the bench prints the library write's
 butterfly as capped at the sweep window. The noise search counts a sweep
 whose top already holds the new data as capped, although it meets a fold
-between two new-data states near 1.4 to 1.5 V further down. At sf_m40 and
-sf_125 the geometry finds a shallow neck near the diagonal of that eye
-(1305.9 and 1561.2 mV), and prints it; the noise search there is capped,
-and no ratio is taken for the library write. Whether such a neck is a real
-onset of a second state was not simulated.
+between two new-data states near 1.4 to 1.5 V further down. No ratio is
+taken for the library write.
+
+At sf_m40 and sf_125 the geometry used to find a shallow neck near the
+diagonal of that eye (1305.9 and 1561.2 mV). It is such a fold: the noise
+search's sweep at sf_m40 jumps near 1.295 V from Q = 1.382 V, NQ = 0.093 V
+to Q = 1.787 V, NQ = 0.025 V, and both states store the written 1.
+butterfly.py therefore applies the noise search's own test to the state
+that appears at the neck. It follows that state towards the data edge, the
+way it moves as the noise grows, and keeps the neck only if the node on
+the bit line that the write takes high (Q for a write of 1, NQ for a write
+of 0) comes down to VDD/2 or below on that way. Otherwise it prints the
+margin as capped, with old_state = 0, and the bench says that the curves
+reach no old state. A test on the sign of Q - NQ would not serve here,
+because the state that the uncut write's noise search follows crosses
+Q = NQ only near 1.07 V of noise, where its gates lie beyond the rails
+that the curves sweep. On the curves of the clean-clone CI run at d9d3b51,
+the state born at the uncut write's neck comes down to 0.64 to 0.79 V at
+the eleven corners, and that of the library write stays at 1.32 V or above.
+The library write butterfly is now capped at every corner.
 
 The write curves are taken with the loop broken at the gates, as the hold
 curves are: each copy drives one inverter's gates from the sweep source
@@ -302,3 +328,61 @@ write.xcheck_ratio, and its margin shows what the footer cut buys.
 At every corner the footer cut buys write margin: the library write's
 margin lies 44.0 mV (sf_m40) to 158.2 mV (ff_125) above the uncut write's,
 which is weakest at fs_125 (506.3 mV).
+
+Mismatch samples
+----------------
+
+signoff runs the read and write benches over 40 fixed-seed mismatch
+samples at tt_m40 and tt_125. read_snm_mc and write_margin_mc hold mean
+minus 3 sigma of the samples, and the own rows read_xcheck_mc and
+write_xcheck_mc hold every sample's cross-check ratio to the corners' band
+of 0.9 to 1.11. A sample of the write bench computes only what these rows
+judge: the library write's margin and the uncut write's butterfly with its
+noise search.
+
+The "before" figures come from the clean-clone CI run at d9d3b51, whose
+decks took the curves and the noise searches from different copies of the
+cell. The "after" figures come from the clean-clone CI run at 666b519 on
+2026-12-26, with one cell in every deck. The per-sample ranges are read
+from the run folders.
+
+.. list-table:: Mismatch samples of sram11t_unit
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - read_snm_mc, worst corner tt_125 (mV)
+     - 622.33 (mean 651.09, sigma 9.59)
+     - 619.09 (mean 651.69, sigma 10.87)
+   * - read_snm_mc at tt_m40 (mV)
+     - 685.67 (mean 719.80, sigma 11.38)
+     - 680.76 (mean 719.65, sigma 12.96)
+   * - write_margin_mc, worst corner tt_m40 (mV)
+     - 590.04 (mean 712.36, sigma 40.77)
+     - 613.84 (mean 726.29, sigma 37.48)
+   * - write_margin_mc at tt_125 (mV)
+     - 627.64 (mean 755.30, sigma 42.56)
+     - 654.12 (mean 768.62, sigma 38.17)
+   * - read xcheck_ratio over the 80 samples
+     - 0.9417 to 1.0638
+     - 0.9998 to 1.0022
+   * - write xcheck_ratio over the 80 samples
+     - 0.8948 to 1.0375
+     - 1.0026 to 1.0053
+
+The two margins move within their sampling spread. Each lobe and each
+write rests on the devices of one half of the cell, which were independent
+draws before as well, so the fix changes which random devices a figure
+sees but not its statistics. The cross-check ratios now spread as little
+as at the corners (0.9995 to 1.0051). Sample 36 at tt_125,
+where the uncut write 0 gave 606.2 mV by geometry against 677.5 mV by
+noise (ratio 0.8948), gives 680.2 against 677.5 mV, and its curves are a
+case of tests/test_write.tcl.
+
+The half-select bench is not sampled in CI. A ``signoff sim`` of it over 40
+samples at sf_125, with an added study row, gave cross-check ratios of
+1.0133 to 1.0268, against 0.72 to 1.33 with two cells. Its SNM ranged from
+115.83 to 235.76 mV (sigma 29.1 mV) over those samples, against 204.33 mV
+at the corner; the Monte Carlo study at the worst corners, outside CI, is
+still to be run.

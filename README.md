@@ -18,7 +18,7 @@ and measured beside it under the same rules.
 | sram6t_cell, sram6t_tap, sram6t_unit | the 6T peer, drawn in Magic Tcl (`cells/sram6t_cell.tcl`, the strap from the same procedure as sram_tap), sizes from `sizing/sram6t.sizes`; drc and pex of the strap and the unit and lvs of the unit in every CI run |
 | 6T benches | hold_6t, read_6t, write_6t and leak_6t on the extracted sram6t_unit at all eleven corners |
 | sram_precharge, sram_sense, sram_write_driver, sram_wl_gate, sram_write_pulse | drawn in Magic Tcl (`cells/<cell>.tcl`), sizes from `sizing/periphery.sizes`, schematics written by `cells/periphery.tcl`; drc, lvs and pex in every CI run |
-| periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at three |
+| periphery benches | write_path, sense and precharge on the extracted cells with a 16 x 16 tile's loads at all eleven corners, write_timing at tt_27 in CI and at all eleven in `make characterise` |
 | sram_dummy_row, sram_dummy_col | drawn by the bitcell's procedure (`cells/bitcell.tcl`), schematics written by `sizing/size_cell.tcl -netlist`; tapless like the bitcell, so drc, lvs and pex check them inside the tiles |
 | sram_ring, sram_ring_corner | the p+ guard ring on tap, li1 and metal1 (`cells/sram_ring.tcl`, `cells/sram_ring_corner.tcl`); drc and pex in every CI run, lvs inside the tiles |
 | sram11t_col16, sram11t_tile8, sram11t_tile16 | tiled by `tiles/tiler.tcl`, schematics typed out by `tiles/netlist.tcl`; drc, lvs and pex in every CI run, density on sram11t_tile16 |
@@ -142,14 +142,23 @@ of the intact cell).
 |---|---|---|---|---|---|
 | hold_snm | at least 400 mV | 631.51 mV | ff_125 | 565.09 mV | fs_125 |
 | read_snm | at least 380 mV | 631.51 mV | ff_125 | 565.08 mV | fs_125 |
-| read_snm_mc | mean - 3 sigma at least 250 mV | 622.33 mV (mean 651.09, sigma 9.58) | tt_125 | 599.2 mV (mean 622.9, sigma 7.92) | tt_125 |
+| read_snm_mc | mean - 3 sigma at least 250 mV | 619.09 mV (mean 651.69, sigma 10.87) | tt_125 | 599.2 mV (mean 622.9, sigma 7.92) | tt_125 |
 | write_margin | at least 300 mV | 588.0 mV | fs_m40 | 609.5 mV | fs_m40 |
-| write_margin_mc | mean - 3 sigma at least 200 mV | 590.04 mV (mean 712.36, sigma 40.77) | tt_m40 | 631.0 mV (mean 724.9, sigma 31.31) | tt_m40 |
+| write_margin_mc | mean - 3 sigma at least 200 mV | 613.84 mV (mean 726.29, sigma 37.48) | tt_m40 | 631.0 mV (mean 724.9, sigma 31.31) | tt_m40 |
 | leakage | at most 100 pA | 14.734 pA | tt_27 | 14.693 pA | tt_27 |
 | hold_xcheck, read_xcheck | 0.9 to 1.11 | 0.9995 to 1.0021 | fs_125 lowest, sf_125 highest | 1.0068 to 1.0116 | ff_m40 highest |
 | write_xcheck | 0.9 to 1.11 | 1.0015 to 1.0051 (uncut write) | sf_m40 lowest, ff_125 highest | 1.0, two capped values | every corner |
+| read_xcheck_mc (own) | 0.9 to 1.11, every sample | 0.9998 to 1.0022 | tt_m40 and tt_125, 80 samples | not measured | |
+| write_xcheck_mc (own) | 0.9 to 1.11, every sample | 1.0026 to 1.0053 (uncut write) | tt_m40 and tt_125, 80 samples | not measured | |
 | halfselect_snm (own) | at least 200 mV | 204.33 mV | sf_125 | not measured | |
 | halfselect_xcheck (own) | 0.9 to 1.11 | 1.0092 to 1.0183 | ss_m40 lowest, ff_125 highest | not measured | |
+
+The four Monte Carlo rows come from the sign-off run of `.ci/run` in a
+clean clone at commit 666b519 on 2026-12-26, the first with one cell in
+every deck of a sample; before it, read_snm_mc gave 622.33 mV and
+write_margin_mc 590.04 mV (clean-clone run at d9d3b51), and doc/signalling.rst
+gives both runs side by side. The corner rows of that run equal the ones
+above.
 
 The hold SNM now ranges from 631.51 mV (ff_125) to 762.5 mV (fs_m40) and
 the half-select SNM from 204.33 mV (sf_125) to 423.61 mV (fs_m40). The
@@ -157,13 +166,13 @@ uncut write (both footers on, a bench configuration whose butterfly is
 finite) has a write margin of 506.3 mV (fs_125) to 846.8 mV (sf_m40) and a
 butterfly of 621.2 mV (fs_125) to 689.9 mV (fs_m40), against the library
 write's 588.0 mV (fs_m40) to 917.6 mV (sf_125). The library write's
-butterfly is capped at the sweep window at nine corners. At sf_m40 and
-sf_125 the geometry finds a shallow neck near the diagonal (1305.9 and
-1561.2 mV), while the noise search already holds the new data at the top of
-its window and is capped; no ratio is taken for the library write
-(doc/signalling.rst). The write curves are taken with the loop broken at
-the gates since the 6T peer was added; forcing a storage node had lifted
-the uncut write butterfly by 0.5 % to 2.3 %.
+butterfly is capped at the sweep window at every corner, as its noise search
+is; no ratio is taken for the library write. Until the run at 666b519 the
+geometry printed a neck at sf_m40 and sf_125 (1305.9 and 1561.2 mV) that
+joins two states both holding the written data, which butterfly.py now tests
+for (doc/signalling.rst). The write curves are taken with the loop broken at
+the gates since the 6T peer was added; forcing a storage node had lifted the
+uncut write butterfly by 0.5 % to 2.3 %.
 
 The read SNM equals the hold SNM to 0.01 mV, because the read stack (NM5 to
 NM7) only senses NQ through a gate. The published hold signalling (RW low)
@@ -185,7 +194,7 @@ cell and of the unit with its tap strap.
 | read SNM | 631.51 mV (RWL read, through NM5 to NM7) | ff_125 | 413.53 mV (WL = 1, BL = NBL = VDD) | sf_125 |
 | WL half-select SNM, the 6T read state | 204.33 mV | sf_125 | 413.53 mV | sf_125 |
 | write margin, 1 ns WL pulse | 588.0 mV | fs_m40 | 435.5 mV | fs_125 |
-| write butterfly | capped at nine corners; 621.2 mV uncut | fs_125 | 515.2 mV | fs_125 |
+| write butterfly | capped at every corner; 621.2 mV uncut | fs_125 | 515.2 mV | fs_125 |
 | leakage at tt 27 C | 14.734 pA | tt_27 | 15.403 pA | tt_27 |
 | hold, read and write cross-checks | 0.9995 to 1.0051 | | 1.0000 to 1.0080 | |
 
@@ -389,6 +398,10 @@ On a fresh machine, from the repository root:
 `make sizing` reruns both sweeps from the kit's model card and rewrites the
 sizes files, the sweep tables and the generated netlists of both cells and
 of the two dummies.
+`make characterise` runs what CI leaves out, outside CI: the write_timing
+searches at all eleven corners of the limits file (about 27 core-minutes,
+`CHARACTERISE_JOBS` sets signoff's cores), and rewrites the generated report
+doc/write_timing.rst from that run.
 `.ci/run` installs what the build uses and calls `make test`.
 
 ## Tools
@@ -412,4 +425,5 @@ while that list holds a row.
 | checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns, and tile_layout.py, which it shares with geometry.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
 | tests/ | own tests; faults/ holds planted faults |
-| doc/ | design_review.rst, signalling.rst, protocol.rst |
+| characterise/ | write_timing.tcl, which writes doc/write_timing.rst from a `make characterise` run |
+| doc/ | design_review.rst, signalling.rst, protocol.rst, and the generated write_timing.rst |
