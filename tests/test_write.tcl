@@ -499,6 +499,22 @@ case uncut_neck_inside {butterfly.py finds the neck of the uncut tt write 1 insi
     list [dict get $values capped] [expr {abs([dict get $values margin_mv] - 786.7) < 0.5}]
 } -result {0 1}
 
+# Geometric margins of both writes from a case's four curve files, copied
+# as the bench names them
+proc case_geometric {name prefix} {
+    set folder [new_folder]
+    foreach write {one zero} {
+        foreach half {left right} {
+            file copy [file join $::cases ${name}_${half}_$write.txt] [file join $folder ${prefix}${half}_$write.txt]
+        }
+    }
+    set here [pwd]
+    cd $folder
+    set geometric [dict create one [run_butterfly one $prefix] zero [run_butterfly zero $prefix]]
+    cd $here
+    return $geometric
+}
+
 # Uncut write curves at WL = VDD from the write bench at ff -40 C on the
 # weak_write fault's copy (PM1 and PM2 at 1.68 um), in the fault run of the
 # signoff run of make test on 2026-12-25, copied unchanged. For write 1 the
@@ -509,16 +525,7 @@ case uncut_neck_inside {butterfly.py finds the neck of the uncut tt write 1 insi
 # for the capped margins the ratio was 3.93; the edge value lies within
 # 1.3 % of the noise search.
 case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a ratio inside the band} -body {
-    set folder [new_folder]
-    foreach write {one zero} {
-        foreach half {left right} {
-            file copy [file join $cases weak_write_uncut_ff_m40_${half}_$write.txt] [file join $folder uncut_${half}_$write.txt]
-        }
-    }
-    set here [pwd]
-    cd $folder
-    set geometric [dict create one [run_butterfly one uncut_] zero [run_butterfly zero uncut_]]
-    cd $here
+    set geometric [case_geometric weak_write_uncut_ff_m40 uncut_]
     set value [lindex [split [ratio $geometric [margins 458.5 0 465.5 0]] " "] end]
     expr {$value >= 0.9 && $value <= 1.11}
 } -result 1
@@ -530,16 +537,7 @@ case uncut_edge_neck {the weak_write copy's uncut writes at ff -40 C give a rati
 # curves and the noise search came from different random cells, the same
 # sample gave write 0 606.2 mV by geometry against 677.5 mV by noise.
 case sample_36_one_cell {the uncut writes of sample 36 stay finite and give a ratio inside the band} -body {
-    set folder [new_folder]
-    foreach write {one zero} {
-        foreach half {left right} {
-            file copy [file join $cases uncut_sample_36_tt_125_${half}_$write.txt] [file join $folder uncut_${half}_$write.txt]
-        }
-    }
-    set here [pwd]
-    cd $folder
-    set geometric [dict create one [run_butterfly one uncut_] zero [run_butterfly zero uncut_]]
-    cd $here
+    set geometric [case_geometric uncut_sample_36_tt_125 uncut_]
     set noise {}
     foreach write {one zero} {
         set end [state_end [read_rows [file join $cases uncut_sample_36_tt_125_fine_$write.txt]]]
@@ -558,16 +556,7 @@ case sample_36_one_cell {the uncut writes of sample 36 stay finite and give a ra
 # that run found the old state at 499.5 and 506.5 mV. With the window
 # standing in for the capped margins the ratio was 3.60.
 case peer_edge_neck {the 6T writes of a wide pull-down at fs 125 C give a ratio inside the band} -body {
-    set folder [new_folder]
-    foreach write {one zero} {
-        foreach half {left right} {
-            file copy [file join $cases peer_pd200_fs_125_${half}_$write.txt] [file join $folder ${half}_$write.txt]
-        }
-    }
-    set here [pwd]
-    cd $folder
-    set geometric [dict create one [run_butterfly one] zero [run_butterfly zero]]
-    cd $here
+    set geometric [case_geometric peer_pd200_fs_125 ""]
     set lines [butterfly_lines $geometric [margins 499.5 0 506.5 0] 1.8]
     set value [lindex [split [lindex $lines end] " "] end]
     list [dict get $geometric one capped] [lindex $lines end-1] [expr {$value >= 0.9 && $value <= 1.11}]
