@@ -124,7 +124,7 @@ test: all
 
 # CHARACTERISATION
 # CI runs write_timing at tt_27 only. This runs it at every corner of the
-# limits file, about 30 core-minutes, and writes its report.
+# limits file and writes its report.
 LIMITS = signoff/sram11t.limits.toml
 CHARACTERISE_OUT = build/characterise/write_timing
 CHARACTERISE_JOBS ?=

@@ -228,6 +228,8 @@ proc main {arguments} {
     puts "wrote $output"
 }
 
-if {[catch {main $argv} message]} {
-    fail $message
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        fail $message
+    }
 }

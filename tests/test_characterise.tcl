@@ -3,6 +3,7 @@ source [file join $repo tests harness.tcl]
 set cases [file join $repo tests cases characterise]
 set generator [file join $repo characterise write_timing.tcl]
 cd $repo
+source $generator
 
 # Cases that fail today. They are run and reported but do not fail the exit code.
 set known_misses {}
@@ -17,13 +18,6 @@ proc generate {values} {
         -command "make characterise" [file join $cases $values] $output 2>@1} messages]
     set report [expr {[file exists $output] ? [read_text $output] : ""}]
     return [list $status [lindex [split $messages \n] 0] $report]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Cells of one table row, by its first cell
