@@ -381,8 +381,9 @@ noise (ratio 0.8948), gives 680.2 against 677.5 mV, and its curves are a
 case of tests/test_write.tcl.
 
 The half-select bench is not sampled in CI. A ``signoff sim`` of it over 40
-samples at sf_125, with an added study row, gave cross-check ratios of
-1.0133 to 1.0268, against 0.72 to 1.33 with two cells. Its SNM ranged from
-115.83 to 235.76 mV (sigma 29.1 mV) over those samples, against 204.33 mV
-at the corner; the Monte Carlo study at the worst corners, outside CI, is
-still to be run.
+samples at sf_125, with an added study row, run on 2026-12-26 with the
+benches of 666b519 (main at 399134c), gave cross-check ratios of 1.0133 to
+1.0268, against 0.72 to 1.33 with two cells at the periphery review. Its SNM
+ranged from 115.83 to 235.76 mV (sigma 29.1 mV) over those samples, against
+204.33 mV at the corner; the Monte Carlo study at the worst corners, outside
+CI, is still to be run.
