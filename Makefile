@@ -21,6 +21,8 @@ endef
 SIZES = sizing/sram11t.sizes
 NETLISTS = cells/sram11t_cell.spice cells/sram11t_unit.spice cells/sram_dummy_row.spice cells/sram_dummy_col.spice \
 	cells/sram6t_cell.spice cells/sram6t_unit.spice
+SIZING_SCRIPTS = sizing/size_cell.tcl sizing/cells.tcl sizing/decks.tcl sizing/jobs.tcl sizing/results.tcl \
+	sizing/read_stack.tcl sizing/sweep.tcl sizing/derive.tcl sizing/netlists.tcl
 PERIPHERY = sram_precharge sram_sense sram_write_driver sram_wl_gate sram_write_pulse
 PERIPHERY_NETLISTS = $(PERIPHERY:%=cells/%.spice)
 LAYOUT_LIB = cells/layout.tcl $(SIZES)
@@ -41,7 +43,7 @@ all: netlists layouts tiles
 
 netlists: $(NETLISTS) $(PERIPHERY_NETLISTS) $(TILE_NETLISTS)
 
-$(NETLISTS) &: $(SIZES) sizing/sram6t.sizes sizing/size_cell.tcl
+$(NETLISTS) &: $(SIZES) sizing/sram6t.sizes $(SIZING_SCRIPTS)
 	tclsh sizing/size_cell.tcl -netlist
 
 $(PERIPHERY_NETLISTS) &: sizing/periphery.sizes cells/periphery.tcl

@@ -437,7 +437,7 @@ while that list holds a row.
 
 | folder | contents |
 |---|---|
-| sizing/ | size_cell.tcl, its inputs, and the sizes file and sweep table of each cell |
+| sizing/ | size_cell.tcl (options and main), the parts it sources (cells.tcl, decks.tcl, jobs.tcl, results.tcl, read_stack.tcl, sweep.tcl, derive.tcl, netlists.tcl), its inputs, and the sizes file and sweep table of each cell |
 | cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl, bitcell.tcl |
 | tiles/ | tiler.tcl, netlist.tcl, constants.tcl and the generated tile schematics |
 | benches/ | the bitcell and periphery benches (Tcl), lib.tcl, butterfly.py and geometry.py |
