@@ -641,6 +641,15 @@ proc column_width {} {
     return [lindex $size 0]
 }
 
+# Width that the bitcell's main strip needs, with its edge margin. The column
+# tracks all lie over the main strip; a read strip longer than it widens the
+# cell at the right only.
+proc column_main_width {} {
+    global repo_dir rule sram11t_devices
+    set g [floorplan [read_sizes [file join $repo_dir sizing sram11t.sizes] $sram11t_devices]]
+    return [snap5 [expr {[dict get $g main_right] + $rule(edge_diff)}]]
+}
+
 # Row lines, rails and n-well band of the bitcell's row
 proc row_frame {} {
     global repo_dir sram11t_devices

@@ -17,9 +17,12 @@ set step_region [expr {$rule(sd_overhang) + $rule(poly_diff)}]
 set cap $rule(poly_endcap)
 set bar [tcl::mathfunc::min {*}[lmap device [dict keys $sizes] {set L($device)}]]
 set tap_top [expr {$rule(edge_diff) + 2 * $rule(licon_diff_end) + $rule(licon)}]
-set x_edge [expr {$width - $rule(edge_diff)}]
+# A bitcell widened by its read strip leaves the tracks where they were, so
+# the devices keep to the width of its main strip and the rest stays empty.
+set main_width [column_main_width]
+set x_edge [expr {$main_width - $rule(edge_diff)}]
 set x_well $rule(nwell_pdiff)
-set x_well_edge [expr {$width - $rule(nwell_pdiff)}]
+set x_well_edge [expr {$main_width - $rule(nwell_pdiff)}]
 
 # ROWS
 # Bottom to top: the BL and RW stacks with MNI beside them, the LW and NBL
