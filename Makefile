@@ -119,6 +119,7 @@ test: all
 	tclsh tests/test_benches.tcl
 	tclsh tests/test_write.tcl
 	tclsh tests/test_periphery.tcl
+	tclsh tests/test_rbl.tcl
 	tclsh tests/test_characterise.tcl
 	@start=$$(date +%s); signoff run $(SIGNOFF); status=$$?; \
 	echo "sign-off run: $$(( $$(date +%s) - start )) s"; \

@@ -67,9 +67,12 @@ proc piece_net {node} {
 }
 
 # Copies the column with one more port, VDDQ, on which the precharge pfet
-# (gate on PCB) and the keeper (the other pfet with a terminal on RBL) take
-# their supply terminal, so that an ammeter sees every charge that reaches
-# RBL from VDD. Their bodies and every other device stay on VDD.
+# (gate on PCB, a terminal on RBL) takes its supply terminal, and with an
+# ammeter vkeeper between RBL and the keeper (the other pfet with a terminal
+# on RBL). Together they see every charge that reaches RBL from VDD. The
+# keeper is measured on its RBL side because its gate falls during the
+# precharge, and the charge that this couples into its source never reaches
+# RBL.
 proc ammeter_netlist {text} {
     global tile
     set out {}
@@ -88,16 +91,24 @@ proc ammeter_netlist {text} {
         }
         if {$inside && [regexp -nocase {^x} $first] && [llength $words] >= 6
             && [regexp -nocase {pfet} [lindex $words 5]]} {
-            lassign [lmap node [lrange $words 1 4] {piece_net $node}] drain gate source body
+            set nets [lmap node [lrange $words 1 4] {piece_net $node}]
+            lassign $nets drain gate source body
             if {"rbl\[0\]" in [list $drain $source] && $gate ne "rbl\[0\]"} {
-                set role [expr {$gate eq "pcb" ? "precharge" : "keeper"}]
-                set supply [lsearch -exact [list $drain $source] vdd]
-                if {$supply < 0} {
-                    error "the $role pfet [lindex $words 0] has no terminal on VDD"
+                if {$gate eq "pcb"} {
+                    set supply [lsearch -exact [list $drain $source] vdd]
+                    if {$supply < 0} {
+                        error "the precharge pfet [lindex $words 0] has no terminal on VDD"
+                    }
+                    lset words [expr {$supply == 0 ? 1 : 3}] VDDQ
+                    lappend found precharge
+                } else {
+                    set terminal [expr {$drain eq "rbl\[0\]" ? 1 : 3}]
+                    set piece [lindex $words $terminal]
+                    lset words $terminal keeper_rbl
+                    lappend out "vkeeper $piece keeper_rbl 0"
+                    lappend found keeper
                 }
-                lset words [expr {$supply == 0 ? 1 : 3}] VDDQ
                 set line [join $words]
-                lappend found $role
             }
         }
         lappend out $line
@@ -120,10 +131,11 @@ proc read_deck {context ports row} {
     set restored [expr {$precharge_start + $precharge_time}]
     set start [expr {$restored + $read_setup}]
     set end [expr {$start + $window}]
+    set stop [expr {$end + 2 * $edge}]
     set pcb_fall [expr {$precharge_start + $edge}]
     set pcb_rise [expr {$restored + $edge}]
     set rwl_rise [expr {$start + $edge}]
-    foreach name {precharge_start restored start end pcb_fall pcb_rise rwl_rise} {
+    foreach name {precharge_start restored start end stop pcb_fall pcb_rise rwl_rise} {
         set $name [format %.4g [set $name]]
     }
     set deck "* $::tile read of 0 in row $row
@@ -152,12 +164,11 @@ vd d 0 0
     }
     set half [expr {$vdd / 2.0}]
 
-    # RBL and DOUT are pushed below VDD/2 at the window's end, so each
-    # measure finds a crossing and a stack that never discharges RBL reads
-    # as the window.
+    # RBL and DOUT are pushed below VDD/2 from the window's end, so each
+    # measure finds a crossing, and their levels at the end tell a real one.
     append deck ".ic [join $states]
 .options klu
-.tran $time_step $end
+.tran $time_step $stop
 .control
 set num_threads=1
 run
@@ -166,12 +177,15 @@ let dout_bounded = v(dout) - 10 * (time ge $end)
 meas tran m_low find v(xdut.rbl\[0\]) at=$precharge_start
 meas tran m_high find v(xdut.rbl\[0\]) at=$restored
 meas tran m_half when v(xdut.rbl\[0\])=$half rise=1
-meas tran m_charge integ i(vcharge) from=\$&m_half to=$restored
+let charging = i(vcharge) - i(v.xdut.vkeeper)
+meas tran m_charge integ charging from=\$&m_half to=$restored
 meas tran m_rwl when v(rwl$row)=$half rise=1
 meas tran m_rbl when rbl_bounded=$half fall=1 from=$start
 meas tran m_dout when dout_bounded=$half fall=1 from=$start
 meas tran m_rbl_start find v(xdut.rbl\[0\]) at=$start
 meas tran m_dout_start find v(dout) at=$start
+meas tran m_rbl_end find v(xdut.rbl\[0\]) at=$end
+meas tran m_dout_end find v(dout) at=$end
 let rbl_low = m_low
 let rbl_high = m_high
 let charge = m_charge
@@ -180,8 +194,10 @@ let rbl_time = m_rbl
 let dout_time = m_dout
 let rbl_start = m_rbl_start
 let dout_start = m_dout_start
+let rbl_end = m_rbl_end
+let dout_end = m_dout_end
 let window_end = $end
-print rbl_low rbl_high charge rwl_time rbl_time dout_time rbl_start dout_start window_end
+print rbl_low rbl_high charge rwl_time rbl_time dout_time rbl_start dout_start rbl_end dout_end window_end
 .endc
 .end
 "
@@ -190,11 +206,12 @@ print rbl_low rbl_high charge rwl_time rbl_time dout_time rbl_start dout_start w
 
 # FIGURES
 # One read's figures from its printed values: RWL to RBL and to DOUT at
-# VDD/2, each the window where it never crosses, and the capacitance that
-# took the precharge's charge from RBL at VDD/2 to the end of the precharge.
+# VDD/2, each the window where it is still above VDD/2 at the window's end,
+# and the capacitance that took the precharge's charge from RBL at VDD/2 to
+# the end of the precharge.
 proc read_figures {output vdd} {
     set values [parse_values $output {
-        rbl_low rbl_high charge rwl_time rbl_time dout_time rbl_start dout_start window_end}]
+        rbl_low rbl_high charge rwl_time rbl_time dout_time rbl_start dout_start rbl_end dout_end window_end}]
     dict with values {}
     if {$rbl_low > 0.05 * $vdd} {
         error "RBL was at [mv $rbl_low] mV when PCB fell, not at VSS"
@@ -215,9 +232,13 @@ proc read_figures {output vdd} {
         error "RWL reached VDD/2 only at [ps $rwl_time] ps, after the window's end"
     }
     set result [dict create capacitance [expr {$charge / ($rbl_high - $vdd / 2.0)}]]
-    foreach {name time} [list rbl $rbl_time dout $dout_time] {
-        dict set result $name [expr {min($time, $window_end) - $rwl_time}]
-        dict set result ${name}_crossed [expr {$time < $window_end}]
+    foreach {name time level} [list rbl $rbl_time $rbl_end dout $dout_time $dout_end] {
+        set crossed [expr {$level < $vdd / 2.0}]
+        if {$crossed && $time > $window_end} {
+            error "[string toupper $name] is under VDD/2 at the window's end but crossed only at [ps $time] ps"
+        }
+        dict set result $name [expr {($crossed ? $time : $window_end) - $rwl_time}]
+        dict set result ${name}_crossed $crossed
     }
     return $result
 }
