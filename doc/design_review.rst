@@ -116,10 +116,12 @@ gives the library's answer, with the test or run that covers it.
        measured on the column replaces the estimate once the column exists.
        The RBL hand check subtracts the keeper current from I, and the
        leakage hand check takes the two-device read stack from its own deck.
-     - Built: the estimate and its record in size_cell.tcl, whose own tests
-       are tests/test_sizing.tcl. Not built yet: the measured column value,
-       the rbl hand check at tt within 30 %, and the comparison of the summed
-       C elements with the charge-measured C.
+     - Built: the measured column value in sizing/inputs.tcl (rbl.c_rbl_ff
+       of signoff sim at a265fcf), against which size_cell.tcl sizes the read
+       stack and which it records in the sizes file, with its own tests in
+       tests/test_sizing.tcl. Not built yet: the rbl hand check at tt within
+       30 %, and the comparison of the summed C elements with the
+       charge-measured C.
    * - 8
      - The butterfly geometry breaks where the curves do not form two lobes.
        The published hold has one crossing, and an error there would void the

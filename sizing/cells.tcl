@@ -40,7 +40,6 @@ set supply 1.8                  ;# V
 set processes {tt ss ff sf fs}
 set temperatures {-40 125}
 set typical {tt 27}
-set rows 16
 set read_time 1.5               ;# ns, half of the 3 ns row
 set grid 5                      ;# nm
 set sweep_step 0.005            ;# V

@@ -6,21 +6,74 @@ proc read_inputs {path} {
         if {[catch {$interpreter invokehidden source $path} message]} {
             fail "$path: $message"
         }
-        set inputs {}
-        foreach name {wire_capacitance sense_allowance} {
+        set values {}
+        foreach name {rbl_capacitance rbl_width rbl_drains rbl_run} {
             if {![$interpreter eval [list info exists $name]]} {
                 fail "$path does not set $name"
             }
-            set value [$interpreter eval [list set $name]]
-            if {![string is double -strict $value] || $value < 0} {
-                fail "$path: $name '$value' is not a non-negative number"
-            }
-            dict set inputs $name $value
+            dict set values $name [$interpreter eval [list set $name]]
         }
     } finally {
         interp delete $interpreter
     }
-    return $inputs
+
+    set width [parse_um [dict get $values rbl_width] "$path: rbl_width"]
+    if {$width <= 0} {
+        fail "$path: rbl_width [dict get $values rbl_width] um is not a positive width"
+    }
+    set drains [dict get $values rbl_drains]
+    if {![string is integer -strict $drains] || $drains < 1} {
+        fail "$path: rbl_drains '$drains' is not a positive whole number"
+    }
+    set run [string trim [dict get $values rbl_run]]
+    if {$run eq ""} {
+        fail "$path: rbl_run is empty"
+    }
+    return [dict create \
+        rbl_capacitance [measured_capacitance [dict get $values rbl_capacitance] $path] \
+        rbl_width $width rbl_drains [expr {int($drains)}] rbl_run $run]
+}
+
+# A corner and fF pair for each corner. Pairs are read in order, because a
+# dict would keep the last of a repeated corner without a word.
+proc measured_capacitance {pairs path} {
+    if {![string is list $pairs] || [llength $pairs] % 2} {
+        fail "$path: rbl_capacitance is not a list of corner and fF pairs"
+    }
+    set result {}
+    foreach {key value} $pairs {
+        if {![string is list $key] || [list {*}$key] ni [corners]} {
+            fail "$path: rbl_capacitance gives an unknown corner '$key'"
+        }
+        set corner [list {*}$key]
+        if {[dict exists $result $corner]} {
+            fail "$path: rbl_capacitance gives [corner_label $corner] twice"
+        }
+        set capacitance [lindex [numbers [list $value] "$path: rbl_capacitance at [corner_label $corner]"] 0]
+        if {$capacitance <= 0} {
+            fail "$path: rbl_capacitance at [corner_label $corner] is $value fF, not above zero"
+        }
+        dict set result $corner $capacitance
+    }
+    foreach corner [corners] {
+        if {![dict exists $result $corner]} {
+            fail "$path: rbl_capacitance has no figure for [corner_label $corner]"
+        }
+    }
+    return $result
+}
+
+proc rbl_comment {inputs read} {
+    set corner [dict get $read corner]
+    set source [format "measured on the extracted sram11t_col16 by benches/rbl.tcl (%s) with NM5 %s um" \
+                    [dict get $inputs rbl_run] [format_um [dict get $inputs rbl_width]]]
+    if {[dict get $read size] == [dict get $inputs rbl_width]} {
+        return [format "rbl capacitance %.2f fF at %s, %s" [dict get $read capacitance] [corner_label $corner] $source]
+    }
+    return [format "rbl capacitance %.2f fF at %s with NM5 %s um: %.2f fF %s, its %d NM5 drains taken at %.3f fF in place of %.3f fF" \
+                [dict get $read capacitance] [corner_label $corner] [format_um [dict get $read size]] \
+                [dict get $inputs rbl_capacitance $corner] $source [dict get $inputs rbl_drains] \
+                [dict get $read drain] [dict get $read measured_drain]]
 }
 
 # The read stack decks run first, so a broken ngspice stops the run before the sweep.
@@ -34,7 +87,7 @@ proc derive {inputs records} {
     set summary [candidate_summary [dict get $records $chosen]]
     set sizes [candidate_sizes $chosen]
 
-    set read [iterate "read stack" $minimum(nfet,width) [list read_step $inputs $sizes] 1]
+    set read [iterate "read stack" $minimum(nfet,width) [list read_step $inputs] 1]
     set sizes [with_read $sizes [dict get $read size]]
     lassign [cell_size $sizes] width height
 
@@ -48,11 +101,7 @@ proc derive {inputs records} {
     lappend table [list "read stack half discharge" "<= [format %.2f $::read_time] ns" "[format %.3f [dict get $read value]] ns" [dict get $read corner]]
 
     set comments [list \
-        [format "rbl capacitance %.2f fF at %s, estimated from drawn pitch %s um as %d x (%s um x %s fF/um + NM5 drain %.3f fF) + %s fF sense and keeper" \
-             [dict get $read capacitance] [corner_label [dict get $read corner]] [dict get $read pitch] \
-             $::rows [dict get $read pitch] [dict get $inputs wire_capacitance] [dict get $read drain] \
-             [dict get $inputs sense_allowance]] \
-        "rbl capacitance to be replaced by the value measured on the extracted column" \
+        [rbl_comment $inputs $read] \
         "NM1 to NM4 [format_um [lindex $chosen 0]]/[format_um [lindex $chosen 1]] and NA1 NA2 [format_um [lindex $chosen 2]] um: the smallest cell of the sweep in sizing/sram11t.sweep that meets every target" \
         [format "drawn cell %s x %s um" [format %.3f $width] [format %.3f $height]]]
     foreach row $table {

@@ -42,9 +42,17 @@ proc discharge_integral {read} {
     return $total
 }
 
-proc rbl_capacitance {inputs pitch drain} {
-    return [expr {$::rows * ($pitch * [dict get $inputs wire_capacitance] + $drain)
-                  + [dict get $inputs sense_allowance]}]
+# The column was measured with the read stack at rbl_width, so at another width
+# only the NM5 drains on RBL change: C(W') = C + drains x (drain(W') - drain(W)).
+proc rbl_capacitance {inputs corner drain measured_drain} {
+    set measured [dict get $inputs rbl_capacitance $corner]
+    set drains [dict get $inputs rbl_drains]
+    if {$measured <= $drains * $measured_drain} {
+        fail [format "measured RBL capacitance %.2f fF at %s is no more than its %d NM5 drains at %s um (%.2f fF)" \
+                  $measured [corner_label $corner] $drains [format_um [dict get $inputs rbl_width]] \
+                  [expr {$drains * $measured_drain}]]
+    }
+    return [expr {$measured + $drains * ($drain - $measured_drain)}]
 }
 
 proc worst_corner {values mode} {
@@ -79,29 +87,30 @@ proc iterate {label start step one_sided} {
 }
 
 # The time at another width W' follows from the measured one, taking current and drain
-# charge as proportional to width: t(W') = fixed * J * W / W' + rows * drain * J.
-# The RBL pitch is the drawn height of the cell with the read stack at that width.
-proc read_step {inputs sizes size} {
-    global minimum rows read_time
-    set pitch [lindex [cell_size [with_read $sizes $size]] 1]
+# charge as proportional to width: t(W') = fixed * J * W / W' + drains * drain * J.
+proc read_step {inputs size} {
+    global minimum read_time
+    set drains [dict get $inputs rbl_drains]
+    set reference [measure [dict get $inputs rbl_width] $minimum(nfet,length) [corners]]
     set times {}
     set details {}
     dict for {corner probes} [measure $size $minimum(nfet,length) [corners]] {
         set drain [dict get $probes drain]
-        set capacitance [rbl_capacitance $inputs $pitch $drain]
+        set capacitance [rbl_capacitance $inputs $corner $drain [dict get $reference $corner drain]]
         set integral [discharge_integral [dict get $probes read]]
         dict set times $corner [expr {$capacitance * $integral * 1e-6}]
         dict set details $corner [list $capacitance $drain $integral]
     }
     lassign [worst_corner $times highest] corner time
     lassign [dict get $details $corner] capacitance drain integral
-    set own [expr {$rows * $drain * $integral * 1e-6}]
+    set own [expr {$drains * $drain * $integral * 1e-6}]
     if {$own >= $read_time} {
         fail "read stack cannot reach $read_time ns: its own drain load takes [format %.3f $own] ns at [corner_label $corner]"
     }
-    set fixed [expr {($capacitance - $rows * $drain) * $integral * 1e-6}]
+    set fixed [expr {($capacitance - $drains * $drain) * $integral * 1e-6}]
     set next [expr {max($minimum(nfet,width), [grid_up [expr {$size * $fixed / ($read_time - $own)}]])}]
-    return [dict create value $time corner $corner next $next capacitance $capacitance drain $drain pitch $pitch]
+    return [dict create value $time corner $corner next $next capacitance $capacitance drain $drain \
+                measured_drain [dict get $reference $corner drain]]
 }
 
 proc with_read {sizes width} {

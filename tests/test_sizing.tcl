@@ -425,12 +425,12 @@ case peer_netlists_reproduce {-netlist alone and -netlist on the committed 6T si
     list $codes $differences
 } -result {{0 0} {}}
 
-case drawn_pitch {the RBL estimate uses the drawn height of sram11t_cell} -body {
+case drawn_cell {the sizes file gives the drawn size of sram11t_cell} -body {
     set drawn [read_file [file join build mag sram11t_cell.size]]
-    if {![regexp -line {^# rbl capacitance .* from drawn pitch ([0-9.]+) um} [read_file sizing/sram11t.sizes] -> pitch]} {
-        error "sram11t.sizes gives no drawn pitch"
+    if {![regexp -line {^# drawn cell ([0-9.]+) x ([0-9.]+) um$} [read_file sizing/sram11t.sizes] -> width height]} {
+        error "sram11t.sizes gives no drawn cell"
     }
-    expr {$pitch == [lindex $drawn 1] ? "equal" : "pitch $pitch, drawn [lindex $drawn 1]"}
+    expr {$width == [lindex $drawn 0] && $height == [lindex $drawn 1] ? "equal" : "sizes $width x $height, drawn $drawn"}
 } -result equal
 
 # SWEEP
@@ -551,6 +551,121 @@ case bench_figure_once {a figure printed twice, never or garbled fails} -body {
         [catch {bench_figure "wm_mv = 1\n" snm_mv demo}] \
         [catch {bench_figure "snm_mv = 6.1.2\n" snm_mv demo}]
 } -result {612.5 1 1 1}
+
+# RBL CAPACITANCE
+# The committed inputs with one substitution, read back or failed with its message.
+proc inputs_with {pattern replacement} {
+    set text [read_file [file join $::repo sizing inputs.tcl]]
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "inputs.tcl has no line matching $pattern"
+    }
+    set path [file join [new_folder] inputs.tcl]
+    write_file $path $text
+    if {[catch {read_inputs $path} message]} {
+        return "fail $message"
+    }
+    return pass
+}
+
+case inputs_committed {the committed inputs give a measured figure at each of the eleven corners, the width and the drains} -body {
+    set inputs [read_inputs sizing/inputs.tcl]
+    list [expr {[dict keys [dict get $inputs rbl_capacitance]] eq [corners]}] \
+        [dict get $inputs rbl_capacitance {ss 125}] [dict get $inputs rbl_capacitance {fs 125}] \
+        [dict get $inputs rbl_width] [dict get $inputs rbl_drains] [dict get $inputs rbl_run]
+} -result {1 40.85 41.44 420 18 {signoff sim at a265fcf}}
+
+case inputs_missing {a missing corner or setting fails} -body {
+    list [inputs_with {^\s*\{ff 125\}.*\n} {}] \
+        [inputs_with {^\s*\{tt 27\}.*\n} {}] \
+        [inputs_with {^set rbl_width .*$} {}] \
+        [inputs_with {^set rbl_drains .*$} {}] \
+        [inputs_with {^set rbl_run .*$} {}]
+} -match glob -result {{fail *rbl_capacitance has no figure for ff 125C} {fail *rbl_capacitance has no figure for tt 27C} {fail *does not set rbl_width} {fail *does not set rbl_drains} {fail *does not set rbl_run}}
+
+case inputs_extra {a corner outside the eleven or a corner given twice fails} -body {
+    list [inputs_with {^(\s*\{ss 125\}.*)$} "\\1\n    {ss 85} 40.00"] \
+        [inputs_with {^(\s*\{ss 125\}.*)$} "\\1\n    {ss 125} 30.00"] \
+        [inputs_with {^(\s*\{ss -40\}.*)$} "\\1\n    {ss -40 3.3} 40.00"]
+} -match glob -result {{fail *unknown corner 'ss 85'} {fail *gives ss 125C twice} {fail *unknown corner 'ss -40 3.3'}}
+
+case inputs_garbled {a garbled figure, corner or list fails} -body {
+    list [inputs_with {40\.85$} {40.8.5}] \
+        [inputs_with {40\.85$} {40,85}] \
+        [inputs_with {^\s*\{ss 125\}\s+40\.85$} {    ss_125 40.85}] \
+        [inputs_with {^\s*\{ss 125\}\s+40\.85$} {    {ss 125}}] \
+        [inputs_with {^\s*\{ss 125\}\s+40\.85$} "    \{ss 125 40.85"] \
+        [inputs_with {^set rbl_width .*$} {set rbl_width 0.4231}] \
+        [inputs_with {^set rbl_drains .*$} {set rbl_drains 18.5}] \
+        [inputs_with {^set rbl_run .*$} {set rbl_run " "}]
+} -match glob -result {{fail *rbl_capacitance at ss 125C: '40.8.5' is not a number} {fail *rbl_capacitance at ss 125C: '40,85' is not a number} {fail *unknown corner 'ss_125'} {fail *not a list of corner and fF pairs} {fail *missing close-brace*} {fail *rbl_width 0.4231 um is off the 5 nm grid} {fail *rbl_drains '18.5' is not a positive whole number} {fail *rbl_run is empty}}
+
+case inputs_non_positive {a figure, width or drain count of zero or below fails, one just above zero is read} -body {
+    list [inputs_with {40\.85$} {0}] \
+        [inputs_with {40\.85$} {-40.85}] \
+        [inputs_with {40\.85$} {0.01}] \
+        [inputs_with {^set rbl_width .*$} {set rbl_width 0}] \
+        [inputs_with {^set rbl_width .*$} {set rbl_width 0.005}] \
+        [inputs_with {^set rbl_drains .*$} {set rbl_drains 0}] \
+        [inputs_with {^set rbl_drains .*$} {set rbl_drains 1}]
+} -match glob -result {{fail *rbl_capacitance at ss 125C is 0 fF, not above zero} {fail *rbl_capacitance at ss 125C is -40.85 fF, not above zero} pass {fail *rbl_width 0 um is not a positive width} pass {fail *rbl_drains '0' is not a positive whole number} pass}
+
+# Deck results stand in for ngspice: the drain at each width, and a read
+# current of 100 uA from VDD/2 to VDD, so that J is 27000 V/A.
+proc fake_decks {drains} {
+    dict for {width drain} $drains {
+        foreach corner [corners] {
+            set ::measured([deck_key $width 150 $corner]) \
+                [dict create read {x {0.9 1.8} i {1e-4 1e-4}} drain $drain]
+        }
+    }
+}
+
+proc measured_at {width} {
+    set inputs [read_inputs sizing/inputs.tcl]
+    dict set inputs rbl_width $width
+    return $inputs
+}
+
+case capacitance_scaling {away from the measured width C moves by 18 drains times the drain change, up and down} -body {
+    set inputs [measured_at 500]
+    lmap drain {0.38 0.46 0.32} {format %.4f [rbl_capacitance $inputs {ss 125} $drain 0.38]}
+} -result {40.8500 42.2900 39.7700}
+
+case capacitance_drains_limit {a measured figure no more than its NM5 drains fails, one just above is used} -body {
+    set inputs [measured_at 420]
+    list [catch {rbl_capacitance $inputs {ss 125} 1.0 2.2695} message] $message \
+        [format %.4f [rbl_capacitance $inputs {ss 125} 1.0 2.2694]]
+} -result {1 {measured RBL capacitance 40.85 fF at ss 125C is no more than its 18 NM5 drains at 0.42 um (40.85 fF)} 18.0008}
+
+case read_step_widths {the read step takes the measured figure at the measured width and scales it at a wider and a narrower stack} -body {
+    fake_decks {420 0.32 500 0.38}
+    try {
+        set result {}
+        foreach {reference size} {420 420 420 500 500 420} {
+            set step [read_step [measured_at $reference] $size]
+            lappend result [dict get $step corner] [format %.4f [dict get $step capacitance]] [format %.4f [dict get $step value]]
+        }
+        set result
+    } finally {
+        array unset ::measured
+    }
+} -result {{fs 125} 41.4400 1.1189 {fs 125} 42.5200 1.1480 {fs 125} 40.3600 1.0897}
+
+case derive_records_measured {derive sizes the stack against the measured figure and records it in the sizes file} -body {
+    fake_decks {420 0.32}
+    try {
+        set result [derive [read_inputs sizing/inputs.tcl] [dict create {750 150 420} [figures_at {sf 125} {}]]]
+    } finally {
+        array unset ::measured
+    }
+    list [lindex [dict get $result sizes NM5] 0] \
+        [lsearch -inline -glob [dict get $result comments] "rbl capacitance*"] \
+        [lsearch -inline -glob [dict get $result comments] "read stack*"]
+} -result {420 {rbl capacitance 41.44 fF at fs 125C, measured on the extracted sram11t_col16 by benches/rbl.tcl (signoff sim at a265fcf) with NM5 0.42 um} {read stack half discharge 1.119 ns at fs 125C (target <= 1.50 ns)}}
+
+case rbl_comment_width {at another width the comment gives the measured figure and both drains} -body {
+    rbl_comment [read_inputs sizing/inputs.tcl] {size 500 corner {ss 125} capacitance 41.93 drain 0.38 measured_drain 0.32}
+} -result {rbl capacitance 41.93 fF at ss 125C with NM5 0.50 um: 40.85 fF measured on the extracted sram11t_col16 by benches/rbl.tcl (signoff sim at a265fcf) with NM5 0.42 um, its 18 NM5 drains taken at 0.380 fF in place of 0.320 fF}
 
 # PEER CHOICE
 # Figures of a 6T candidate, limited by its read SNM unless the base says otherwise

@@ -67,13 +67,34 @@ both netlists were then written from that table with
 | PM1, PM2 | 0.42 / 0.15 | model minimum, so that the access devices win the write |
 | NM1 to NM4 | 0.75 / 0.15 | smallest stack whose worst WL half-select SNM reaches 200 mV (200.6 mV at sf 125 C) |
 | NA1, NA2 | 0.42 / 0.15 | model minimum; a 0.485 um access device needs a 0.85 um stack for the same half-select SNM |
-| NM5 to NM7 | 0.42 / 0.15 | 16-row RBL (24.20 fF, estimated from the drawn pitch) falls by VDD/2 in 0.545 ns at ss 125 C, under 1.5 ns |
+| NM5 to NM7 | 0.42 / 0.15 | model minimum; the 16-row RBL (40.85 fF at ss 125 C, measured on the extracted column) falls by VDD/2 in 0.919 ns at ss 125 C, under 1.5 ns |
 
 At these sizes the sweep gives a worst hold SNM of 634.0 mV (sf 125 C), a
 worst write margin of 600.3 mV (fs -40 C) and 14.80 pA at tt 27 C. The first
 sizes of the library (stack 0.42 / 0.935 um, access 0.485 um) stand in the
 table as its first candidate: 561.6 mV of hold SNM at fs 125 C, and no
 half-select state at all at sf -40 C and sf 125 C.
+
+The read stack (NM5 to NM7, all three of one width) must discharge the
+16-row RBL by VDD/2 in 1.5 ns at the slowest corner, half of the 3 ns
+rbl_delay row. The script takes the read current of a single device from its
+own deck at each corner and treats the stack as passing a third of it, which
+errs on the slow side. The RBL capacitance is the figure rbl.c_rbl_ff
+measured on the extracted sram11t_col16 by
+`signoff sim signoff/sram11t.toml rbl -j 4` at commit a265fcf on 2026-12-26
+(39.24 to 41.44 fF over the eleven corners, 40.85 fF at ss 125 C), and
+`sizing/inputs.tcl` holds it for each corner. The column was measured with
+0.42 um read devices, and RBL carries 18 NM5 drains (16 rows and the two
+dummy rows). For another stack width the script adds 18 times the change in
+drain capacitance, which it measures in a single-device deck at that corner.
+
+The first sizes were taken against 24.20 fF at ss 125 C, estimated from the
+drawn pitch, and gave 0.545 ns. With the measured value the stack stays at
+0.42 um and the estimate rises to 0.919 ns at ss 125 C
+(`tclsh sizing/size_cell.tcl -sweep sizing/sram11t.sweep -jobs 3` on
+2026-12-26, which left the netlists and the sweep table unchanged). The same
+rbl run simulated 0.3828 to 0.9023 ns for the column's own half discharge
+(rbl.t_half_ns), worst at ss_125.
 
 ### 6T peer
 
