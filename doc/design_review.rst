@@ -119,9 +119,11 @@ gives the library's answer, with the test or run that covers it.
      - Built: the measured column value in sizing/inputs.tcl (rbl.c_rbl_ff
        of signoff sim at a265fcf), against which size_cell.tcl sizes the read
        stack and which it records in the sizes file, with its own tests in
-       tests/test_sizing.tcl. Not built yet: the rbl hand check at tt within
-       30 %, and the comparison of the summed C elements with the
-       charge-measured C.
+       tests/test_sizing.tcl. tests/test_rbl.tcl holds the rbl hand check at
+       tt_27 (t_half against C dV / I with the keeper's current subtracted,
+       within 30 %) and compares the charge-measured C with the extracted C
+       elements on RBL plus each device's model capacitance (within 20 %).
+       doc/rbl.rst gives the figures.
    * - 8
      - The butterfly geometry breaks where the curves do not form two lobes.
        The published hold has one crossing, and an error there would void the
@@ -142,9 +144,13 @@ gives the library's answer, with the test or run that covers it.
      - The rbl bench measures within a bounded window and prints the window
        length as t_half_ns when RBL does not cross, with that measure listed
        in may_fail. The keeper is not weakened for the fault.
-     - Not built yet. A case in tests/cases with a stack weaker than the
-       keeper must give a failing t_half_ns, and slow_read_stack must be
-       reported caught.
+     - Built. The rbl bench is a command bench, so its own script decides:
+       it pushes RBL and DOUT below VDD/2 from the window's end, so every
+       measure finds a crossing and none needs may_fail, and it prints the
+       window wherever RBL is still above VDD/2 at the end. The recorded read
+       of a column whose NM7 are 20 um long (tests/cases/rbl/weak_stack.txt)
+       gives the window in tests/test_rbl.tcl, and slow_read_stack is
+       reported caught in every CI run.
    * - 10
      - Minimum-width read devices already meet the rbl_delay row, so the
        slow_read_stack fault needs NM7 about 4 to 9 um long, which a cell of
@@ -153,10 +159,13 @@ gives the library's answer, with the test or run that covers it.
      - The cell scripts take every W and L from the sizes file and the cell
        grows to fit. The fault length comes from the same hand calculation
        with margin, and the faulted layout must stay DRC clean.
-     - Partly built. cells/\*.tcl already read every W and L from
-       sizing/sram11t.sizes, so the drawn cell grows with a size. Not built
-       yet: the slow_read_stack fault, drc of its faulted copy, and rbl on the
-       faulted column crossing after more than 3 ns.
+     - Built. The hand calculation gives NM7 0.42/2.00 um, 5.7 ns by C dV /
+       I at ss 125 C with the averaged stack and keeper currents
+       (tests/faults/slow_read_stack.patch). The cell grows from 3.150 to
+       4.050 um wide, the write driver keeps its devices within the
+       bitcell's main strip so that it follows, and drc and lvs of the
+       faulted copy pass. The fault fails rbl_delay at the five 125 C
+       corners (doc/rbl.rst).
    * - 11
      - ngspice places gmin (1e-12 S) across every junction, which adds 1.8 pA
        a junction at 1.8 V, about a third of a 30 pA cell.
@@ -203,8 +212,10 @@ leaf cells sram11t_cell and sram_tap, the unit sram11t_unit, the DC and
 write benches of the unit with benches/butterfly.py, and the periphery
 cells sram_precharge, sram_sense, sram_write_driver, sram_wl_gate and
 sram_write_pulse with their benches, the dummies sram_dummy_row and
-sram_dummy_col, the guard ring, and the tiles sram11t_col16, sram11t_tile8
-and sram11t_tile16 with checks/ring_taps.py and benches/geometry.py. The
+sram_dummy_col, the guard ring, the tiles sram11t_col16, sram11t_tile8
+and sram11t_tile16 with checks/ring_taps.py and benches/geometry.py, and
+the rbl bench on the extracted sram11t_col16 with the slow_read_stack
+fault. The
 unit, the periphery cells and the tiles are signed off for drc (KLayout deck
 and Magic full rules), lvs and pex in every CI run, through ``signoff run
 signoff/sram11t.toml`` called from ``make test``.
@@ -417,4 +428,6 @@ benches and studies that are not built yet.
        helps the discharge.
      - moderate
      - The 15 other cells store Q = 1 for the delay.
-     - Not built yet (pending row library:bench:rbl).
+     - Built in benches/rbl.tcl, whose two decks read Q = 0 in rows 15 and 0
+       with the other cells at 1. The hand check at tt_27 in
+       tests/test_rbl.tcl runs on the same decks.

@@ -122,9 +122,12 @@ RBL when the cell stores 0. The sense turns RBL into DOUT, which follows Q.
      - The precharge is off once PCB is high.
    * - RWL rising to DOUT valid
      - 3.5 ns
-     - The rbl_delay row holds RBL at VDD/2 within 3 ns; the sense bench
-       measured 375.9 ps (sf_m40) to 858.8 ps (ss_125) with the keeper on.
-       DOUT follows RBL by 161.9 ps (fs_125) to 409.2 ps (ss_m40).
+     - The rbl_delay row holds RBL at VDD/2 within 3 ns. On the extracted
+       sram11t_col16, with RWL through a kit buffer, DOUT reached VDD/2
+       0.6376 ns (ff_m40) to 1.2308 ns (ss_125) after RWL, and RBL 0.3828 ns
+       (sf_m40) to 0.9023 ns (ss_125) (signoff sim of the rbl bench at
+       a265fcf, doc/rbl.rst). DOUT follows RBL by 161.9 ps (fs_125) to
+       409.2 ps (ss_m40) in the sense bench.
    * - RWL high time
      - no upper limit
      - With the read cell storing 1, the keeper holds RBL at least 773.03 mV

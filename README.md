@@ -23,7 +23,8 @@ and measured beside it under the same rules.
 | sram_ring, sram_ring_corner | the p+ guard ring on tap, li1 and metal1 (`cells/sram_ring.tcl`, `cells/sram_ring_corner.tcl`); drc and pex in every CI run, lvs inside the tiles |
 | sram11t_col16, sram11t_tile8, sram11t_tile16 | tiled by `tiles/tiler.tcl`, schematics typed out by `tiles/netlist.tcl`; drc, lvs and pex in every CI run, density on sram11t_tile16 |
 | ring and tap check, geometry bench | `checks/ring_taps.py` (closed ring, VSS on metal, tap distance, strap columns) on sram11t_tile8 and sram11t_tile16, and `benches/geometry.py` (bitcell pitch area, tile area per bit) on sram11t_tile16, in every CI run |
-| sram11t_trim, column and pattern benches, views | not built yet; each is a row of `signoff/pending` |
+| column read bench | rbl on the extracted sram11t_col16 at all eleven corners (RWL to RBL and to DOUT at VDD/2, RBL capacitance from the precharge's charge), with the slow_read_stack fault in every CI run |
+| sram11t_trim, disturb and pattern benches, views | not built yet; each is a row of `signoff/pending` |
 
 The 11T cell keeps the paper's device names (PM1, PM2, NM1 to NM7, NA1, NA2)
 and the ports BL NBL RBL LW RW WL RWL VDD VSS. Column lines (BL, NBL, RBL, LW,
@@ -409,6 +410,20 @@ netlist that signoff hands them and refuse a GDS whose transistor count or
 ports differ from it, so their figures belong to the signed-off layout.
 signoff runs both once a corner, although no corner changes them.
 
+## Column read
+
+`benches/rbl.tcl` reads Q = 0 in the top and the bottom row of the
+extracted sram11t_col16, with the other 15 cells at 1 and RWL through a kit
+buffer. In `signoff sim signoff/sram11t.toml rbl -j 4` at a265fcf on
+2026-12-26, RBL reached VDD/2 in 0.3828 ns (sf_m40) to 0.9023 ns (ss_125)
+against the 3 ns rbl_delay row, DOUT in 0.6376 ns (ff_m40) to 1.2308 ns
+(ss_125), and one precharge gave an RBL capacitance of 39.24 to 41.44 fF.
+`tests/test_rbl.tcl` checks t_half against C dV / I at tt_27, the
+capacitance against the extracted wiring plus the devices' model
+capacitance, and the selected stack's current on the column against the
+single devices (0.946 of it). doc/rbl.rst gives the figures by corner, how
+the capacitance splits and the slow_read_stack fault.
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -461,9 +476,9 @@ while that list holds a row.
 | sizing/ | size_cell.tcl (options and main), the parts it sources (cells.tcl, decks.tcl, jobs.tcl, results.tcl, read_stack.tcl, sweep.tcl, derive.tcl, netlists.tcl), its inputs, and the sizes file and sweep table of each cell |
 | cells/ | leaf cell scripts (Magic Tcl), schematics, periphery.tcl, bitcell.tcl |
 | tiles/ | tiler.tcl, netlist.tcl, constants.tcl and the generated tile schematics |
-| benches/ | the bitcell and periphery benches (Tcl), lib.tcl, butterfly.py and geometry.py |
+| benches/ | the bitcell, periphery and column benches (Tcl), lib.tcl, butterfly.py and geometry.py |
 | checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns, and tile_layout.py, which it shares with geometry.py |
 | signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
-| tests/ | own tests; faults/ holds planted faults |
+| tests/ | own tests, extracted.tcl (corner folders and bench runs on extracted cells, shared by the Tcl tests); faults/ holds planted faults |
 | characterise/ | write_timing.tcl, which writes doc/write_timing.rst from a `make characterise` run |
-| doc/ | design_review.rst, signalling.rst, protocol.rst, and the generated write_timing.rst |
+| doc/ | design_review.rst, signalling.rst, protocol.rst, rbl.rst, and the generated write_timing.rst |
