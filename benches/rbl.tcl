@@ -69,7 +69,7 @@ proc piece_net {node} {
 # Copies the column with one more port, VDDQ, on which the precharge pfet
 # (gate on PCB, a terminal on RBL) takes its supply terminal, and with an
 # ammeter vkeeper between RBL and the keeper (the other pfet with a terminal
-# on RBL). Together they see every charge that reaches RBL from VDD. The
+# on RBL). Together they see the charge that the two deliver to RBL. The
 # keeper is measured on its RBL side because its gate falls during the
 # precharge, and the charge that this couples into its source never reaches
 # RBL.

@@ -442,22 +442,25 @@ doc/write_timing.rst from that run.
 
 ## CI cost
 
-`.ci/run` in a clean clone at commit 9c0070d on 2026-12-26, with an empty
-HOME, took 842 s on 8 cores and 45.8 core-minutes (2597.7 s user and 147.5
-s system, from `/usr/bin/time`); its sign-off run took 433 s. The same run
-at d9d3b51, before a mismatch sample of the write bench was cut to what the
-sampled rows judge and write_timing to tt_27, took 874 s and 63.0
-core-minutes. The cost of each bench below is the sum over its run folders
-of the time from a run's first file to its last, since every run is one
-single-threaded process.
+`.ci/run` in a clean clone at commit 32affdc on 2026-12-26, with an empty
+HOME, took 1195 s on 8 cores and 60.0 core-minutes (3420.4 s user and 181.7
+s system, from `/usr/bin/time`); its sign-off run took 665 s. The rbl bench,
+the slow_read_stack fault (a rebuild and 11 rbl runs) and
+tests/test_rbl.tcl came with that commit. The same run at 9c0070d took
+842 s and 45.8 core-minutes, and at d9d3b51, before a mismatch sample of the
+write bench was cut to what the sampled rows judge and write_timing to
+tt_27, 874 s and 63.0 core-minutes. The cost of each bench below is the sum
+over its run folders of the time from a run's first file to its last,
+since every run is one single-threaded process.
 
-| bench | runs | core-minutes at d9d3b51 | core-minutes at 9c0070d |
-|---|---|---|---|
-| write | 91 | 29.4 | 14.3 |
-| write_timing | 3, now 1 | 6.4 | 2.0 |
-| read | 91 | 5.6 | 5.9 |
-| the 15 other benches | 11 each, leak 1 | 9.8 | 10.2 |
-| all benches | | 51.2 | 32.4 |
+| bench | runs | core-minutes at d9d3b51 | at 9c0070d | at 32affdc |
+|---|---|---|---|---|
+| write | 91 | 29.4 | 14.3 | 16.3 |
+| read | 91 | 5.6 | 5.9 | 5.9 |
+| rbl | 11 | | | 4.6 |
+| write_timing | 3, now 1 | 6.4 | 2.0 | 2.4 |
+| the 15 other benches | 11 each, leak 1 | 9.8 | 10.2 | 11.0 |
+| all benches | | 51.2 | 32.4 | 40.1 |
 
 ## Tools
 
