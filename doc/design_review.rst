@@ -162,9 +162,11 @@ gives the library's answer, with the test or run that covers it.
      - Built. The hand calculation gives NM7 0.42/2.00 um, 5.7 ns by C dV /
        I at ss 125 C with the averaged stack and keeper currents
        (tests/faults/slow_read_stack.patch). The cell grows from 3.150 to
-       4.050 um wide, the write driver keeps its devices within the
-       bitcell's main strip so that it follows, and drc and lvs of the
-       faulted copy pass. The fault fails rbl_delay at the five 125 C
+       4.050 um wide, and the write driver keeps its devices within the
+       bitcell's main strip so that it follows. drc passed and lvs passed
+       but for the four tap and ring rows of signoff/pending in ``signoff run
+       --only drc,lvs`` on a copy of the sources of 5b021b6 with the patch
+       applied (2026-12-26). The fault fails rbl_delay at the five 125 C
        corners (doc/rbl.rst).
    * - 11
      - ngspice places gmin (1e-12 S) across every junction, which adds 1.8 pA

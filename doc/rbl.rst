@@ -146,8 +146,10 @@ The fault draws NM7 2.00 um long at 0.42 um (``tests/faults/slow_read_stack.patc
 The length comes from ss 125 C device decks: the stack with NM7 2.00 um long
 sinks 12.35 uA averaged over RBL from VDD to VDD/2, the keeper with its gate
 on VSS supplies 5.85 uA, and C dV / I with 40.85 fF gives 5.7 ns, about
-twice the limit. The cell grows from 3.150 to 4.050 um wide and stays DRC
-and LVS clean. The keeper is unchanged.
+twice the limit. The cell grows from 3.150 to 4.050 um wide. drc passed,
+and lvs passed but for the four tap and ring rows of signoff/pending, in
+``signoff run --only drc,lvs`` on a copy of the sources of 5b021b6 with the
+patch applied (2026-12-26). The keeper is unchanged.
 
 In the fault run of ``signoff run --only faults`` on a configuration holding
 this fault alone, at a265fcf, rbl_delay failed at the five 125 C corners,
