@@ -44,6 +44,10 @@ proc check_column {text ports} {
     }
 }
 
+proc column_rows {ports} {
+    return [llength [lsearch -all -regexp $ports {^WL\[}]]
+}
+
 # Node of each port in the decks: WL[3] on wl3, D[0] on d, VSS on ground
 proc port_node {port} {
     switch -regexp -matchvar match -- $port {
@@ -119,6 +123,45 @@ proc ammeter_netlist {text} {
     return "[join $out \n]\n"
 }
 
+# INITIAL NETS
+# ngspice ignores an .ic on a net that does not exist with no more than a
+# warning, which would leave the cells unwritten, so the nets that the decks
+# set must be in the column and the warning fails a run.
+proc initial_nets {rows} {
+    set nets [list "rbl\[0\]"]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend nets xcell_${row}_0_q xcell_${row}_0_nq
+    }
+    return $nets
+}
+
+proc check_initial_nets {text nets} {
+    set present {}
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^[xrc]} [lindex $words 0]]} {
+            foreach node [lrange $words 1 4] {
+                dict set present [piece_net $node] 1
+            }
+        }
+    }
+    set missing {}
+    foreach net $nets {
+        if {![dict exists $present $net]} {
+            lappend missing $net
+        }
+    }
+    if {[llength $missing]} {
+        error "the column has no net [join $missing {, }], on which the decks set the stored data"
+    }
+}
+
+proc check_initial_output {output} {
+    if {[regexp -line {IC on non-existent node.*$} $output line]} {
+        error "ngspice ignored an initial condition: $line"
+    }
+}
+
 # DECKS
 # The cells store their data from the operating point: the read row Q = 0,
 # the 15 others Q = 1. RBL starts at VSS, PCB restores it, and the read
@@ -127,7 +170,7 @@ proc ammeter_netlist {text} {
 proc read_deck {context ports row} {
     global dout_load buffer edge precharge_start precharge_time read_setup window time_step
     set vdd [dict get $context vdd]
-    set rows [llength [lsearch -all -regexp $ports {^WL\[}]]
+    set rows [column_rows $ports]
     set restored [expr {$precharge_start + $precharge_time}]
     set start [expr {$restored + $read_setup}]
     set end [expr {$start + $window}]
@@ -277,6 +320,10 @@ proc main {arguments} {
     if {[catch {check_column $netlist $ports} message]} {
         fail $message
     }
+    set rows [column_rows $ports]
+    if {[catch {check_initial_nets $netlist [initial_nets $rows]} message]} {
+        fail $message
+    }
     if {[catch {ammeter_netlist $netlist} text]} {
         fail $text
     }
@@ -292,6 +339,9 @@ proc main {arguments} {
     foreach row $read_rows {
         write_text rbl_read_$row.sp [read_deck $context $ports $row]
         set output [run_ngspice rbl_read_$row.sp]
+        if {[catch {check_initial_output $output} message]} {
+            fail "row $row: $message"
+        }
         if {[catch {read_figures $output $vdd} figures]} {
             fail "row $row: $figures"
         }

@@ -94,6 +94,24 @@ case ammeter_needs_vdd {a precharge pfet whose other terminal is not on VDD fail
     fails {ammeter_netlist [column_text precharge $precharge]}
 } -result error
 
+# INITIAL NETS
+case initial_nets_listed {RBL and both storage nets of every row} -body {
+    set nets [initial_nets 16]
+    join [list [llength $nets] [lindex $nets 0] [join [lrange $nets 1 2]] [join [lrange $nets end-1 end]]] |
+} -result {33|rbl[0]|xcell_0_0_q xcell_0_0_nq|xcell_15_0_q xcell_15_0_nq}
+
+case initial_nets_present {the column must hold every net that the decks set, as a whole net or a piece} -body {
+    set text "[column_text]\nR1 xcell_0_0_q__a_1_2t0 xcell_0_0_nq 1"
+    list [fails {check_initial_nets $text {rbl[0] xcell_0_0_q xcell_0_0_nq}}] \
+        [fails {check_initial_nets $text {rbl[0] xcell_0_0_q xcell_1_0_q}}] \
+        [fails {check_initial_nets "" {rbl[0]}}]
+} -result {{no error} error error}
+
+case initial_condition_ignored {ngspice's warning of an ignored initial condition fails a run} -body {
+    list [fails {check_initial_output "Warning : IC on non-existent node - xdut.xcell_3_0_q, ignored"}] \
+        [fails {check_initial_output [read_output]}]
+} -result {error {no error}}
+
 # READ FIGURES
 case read_crossed {RBL and DOUT times from RWL at VDD/2, and the capacitance above VDD/2} -body {
     set figures [read_figures [read_output] 1.8]
