@@ -112,7 +112,10 @@ estimated from the drawn pitch. The column measures 39.24 to 41.44 fF, and
 stack stays at 0.42/0.15 um, with an estimated half discharge of 0.919 ns
 at ss 125 C against the sizing target of 1.5 ns.
 
-At tt_27 ``tests/test_rbl.tcl`` splits the measured 40.06 fF as follows:
+At tt_27 ``tests/test_rbl.tcl`` splits the measured 40.06 fF as follows (the
+``make test`` of the clean-clone CI runs at 32affdc and 540f2d8 on
+2026-12-26 printed the same figures, which this section and the next
+quote):
 
 - The extracted C elements on RBL, which hold only wiring, sum to
   29.46 fF. Of these, 10.55 fF couple to RW and 9.82 fF to NBL, the metal2

@@ -421,7 +421,7 @@ against the 3 ns rbl_delay row, DOUT in 0.6376 ns (ff_m40) to 1.2308 ns
 `tests/test_rbl.tcl` checks t_half against C dV / I at tt_27, the
 capacitance against the extracted wiring plus the devices' model
 capacitance, and the selected stack's current on the column against the
-single devices (0.946 of it). doc/rbl.rst gives the figures by corner, how
+single devices (0.946 of it in the CI run at 540f2d8). doc/rbl.rst gives the figures by corner, how
 the capacitance splits and the slow_read_stack fault.
 
 ## Commands
