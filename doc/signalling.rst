@@ -159,11 +159,10 @@ WL half-select
 A cell whose word line is high while BL = NBL = VDD and both footers are on
 (WL = 1, RWL = 0, LW = RW = 1) is read through both access devices, as a 6T
 cell is. In release 1 the WL gate keeps a WL outside the write pulse from
-reaching a cell (sram_wl_gate and sram_write_pulse are not drawn yet), but
-the next release's column mux puts every half-selected column in this
-state. The bitcell is therefore sized to keep at least 200 mV of this
-butterfly at its worst corner (a target of sizing/size_cell.tcl), and the
-halfselect bench prints it at every corner with its noise-injection
+reaching a cell, but the next release's column mux puts every half-selected
+column in this state. The bitcell is therefore sized to keep at least 200 mV
+of this butterfly at its worst corner (a target of sizing/size_cell.tcl),
+and the halfselect bench prints it at every corner with its noise-injection
 cross-check; the own rows halfselect_snm (at least 200 mV) and
 halfselect_xcheck (0.9 to 1.11) of signoff/sram11t.toml hold them. With the
 first sizes (stack 0.42 / 0.935 um, access 0.485 um) the schematic cell lost
