@@ -481,7 +481,7 @@ while that list holds a row.
 | tiles/ | tiler.tcl, netlist.tcl, constants.tcl and the generated tile schematics |
 | benches/ | the bitcell, periphery and column benches (Tcl), lib.tcl, butterfly.py and geometry.py |
 | checks/ | ring_taps.py, the tile check of ring, VSS metal, tap distance and strap columns, and tile_layout.py, which it shares with geometry.py |
-| signoff/ | sram11t.toml, the locked sram11t.limits.toml, pending |
+| signoff/ | sram11t.toml, the locked sram11t.limits.toml and sram11t_lib.limits.toml (the Liberty limits, for the configuration not written yet), pending |
 | tests/ | own tests, extracted.tcl (corner folders and bench runs on extracted cells, shared by the Tcl tests); faults/ holds planted faults |
 | characterise/ | write_timing.tcl, which writes doc/write_timing.rst from a `make characterise` run |
 | doc/ | design_review.rst, signalling.rst, protocol.rst, rbl.rst, and the generated write_timing.rst |
